@@ -1,0 +1,58 @@
+PDK ?= sky130A
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIG = signoff/dac16.toml
+CELLS = unit_pfet unit_nfet ucell ubias
+CORNER ?= tt
+N ?= 40
+
+.PHONY: dac16 layout extracted lef views test unit-tests sim mc help kit clean
+
+help:
+	@echo "make dac16           GDS, schematic netlists, extracted SPICE and LEF of every cell, under build/"
+	@echo "make test            unit tests, then signoff run $(CONFIG)"
+	@echo "make sim CORNER=ss   every bench at one corner on the extracted netlists"
+	@echo "make mc N=40         the Monte Carlo bench with N fixed-seed samples"
+	@echo "make views           copy freshly written netlists and LEF into cells/ and lef/"
+
+dac16: layout extracted lef
+
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -f $(MAGICRC) || { echo "no magicrc for $(PDK) under PDK_ROOT"; exit 1; }
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl $(wildcard tcl/haarow/*.tcl) | kit
+	@mkdir -p build/log
+	$(MAGIC) $< > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
+	@test -f $@ || { echo "$< wrote no $@"; tail -20 build/log/$*.log; exit 1; }
+
+extracted: layout
+	signoff extract $(CONFIG) $(CELLS)
+
+lef: $(CELLS:%=build/lef/%.lef)
+
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	@mkdir -p build/lef build/log
+	CELL=$* $(MAGIC) layout/lef.tcl > build/log/$*.lef.log 2>&1 || { tail -20 build/log/$*.lef.log; exit 1; }
+	@test -f $@ || { echo "no LEF written for $*"; exit 1; }
+
+views: layout
+	cp build/cells/*.spice cells/
+
+test: unit-tests
+	signoff run $(CONFIG)
+
+unit-tests: | kit
+	$(MAGIC) tests/all.tcl
+
+sim: dac16
+	signoff sim $(CONFIG) rout settle --corner $(CORNER)
+
+mc:
+	@echo "make mc: the Monte Carlo bench is not built yet; it stays on signoff/pending (dac16:spec:unit_sigma)"
+	@exit 1
+
+clean:
+	rm -rf build

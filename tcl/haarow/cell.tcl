@@ -1,0 +1,204 @@
+# Device dicts of haa::cell take w, l and optionally nf and dummy.
+proc haa::celldevice {command option value defaults} {
+    if {[llength $value] % 2 != 0} {
+        error "$command: $option \"$value\" is not a list of keys and values"
+    }
+    set result $defaults
+    dict for {key v} $value {
+        if {![dict exists $defaults $key]} {
+            error "$command: $option has an unknown key \"$key\" (known: [join [dict keys $defaults] {, }])"
+        }
+        dict set result $key $v
+    }
+    foreach key {w l} {
+        if {[dict get $result $key] eq ""} {
+            error "$command: $option needs its $key"
+        }
+    }
+    return $result
+}
+
+# The unit current cell: the source as four parallel quarters (each -src),
+# a cascode (-casc) in a well tied to its source and a switch pair (-sw) in
+# a well tied to the common node. Draws NAME_src, NAME_head and NAME.
+proc haa::cell {args} {
+    variable pins
+    set command haa::cell
+    set o [options $command {src "" casc "" sw "" name ucell} $args]
+    set src [celldevice $command -src [dict get $o src] {w "" l "" nf 1 dummy 0}]
+    set casc [celldevice $command -casc [dict get $o casc] {w "" l "" nf 2 dummy 1}]
+    set sw [celldevice $command -sw [dict get $o sw] {w "" l "" nf 1 dummy 1}]
+    set name [dict get $o name]
+    foreach {option device} [list -src $src -casc $casc -sw $sw] {
+        haa::checksize $command $option pfet_01v8 $device
+    }
+
+    set model sky130_fd_pr__pfet_01v8
+    parts {
+        unit pfet_01v8 {*}[unitargs $src] -name ${name}_src
+        unit pfet_01v8 {*}[unitargs $casc] -name ${name}_casc
+        unit pfet_01v8 {*}[unitargs $sw] -name ${name}_sw
+    }
+    head ${name}_head ${name}_casc ${name}_sw
+
+    fresh $name
+
+    # four quarters in a column, vdd on the left, drains and gates on the right
+    set column [column ${name}_src 4 {0.45 1.15}]
+    lassign [dict get $column rails] arail brail
+    set bottom [dict get $column bottom]
+    set top [dict get $column top]
+    set gfirst [dict get $column gate]
+
+    # head to the right of the rails, its bottom level with the first quarter
+    set h $pins(${name}_head)
+    set hx [expr {[lindex $brail 2] + 0.6 - [lindex [dict get $h bbox] 0]}]
+    set hy [expr {$bottom - [lindex [dict get $h bbox] 1]}]
+    set p [place ${name}_head $hx $hy]
+
+    # rails
+    set ay1 [expr {[lindex [dict get $p a] 1] + 0.1}]
+    rect m2 [lindex $arail 0] $ay1 [lindex $arail 2] $top
+    rect m2 [lindex $brail 0] [lindex $gfirst 1] [lindex $brail 2] $top
+    lassign [dict get $p a] ax1 - ax2 -
+    rect m2 [lindex $arail 0] $ay1 [expr {($ax1 + $ax2) / 2.0 + 0.16}] [expr {$ay1 + 0.32}]
+    via1 [snapped [expr {($ax1 + $ax2) / 2.0}]] [expr {$ay1 + 0.16}]
+
+    # ports
+    pin vdd m1 {*}[dict get $column vdd] 1
+    pin vbias m2 {*}$gfirst 2
+    foreach {port layer index} {vcasc m2 3 d m1 4 db m1 5 outp m1 6 outn m1 7} {
+        set b [dict get $p $port]
+        rect $layer {*}$b
+        pin $port $layer {*}$b $index
+    }
+    save $name
+
+    set lines {}
+    for {set i 1} {$i <= 4} {incr i} {
+        for {set f 1} {$f <= [dict get $src nf]} {incr f} {
+            lappend lines [fetline Ms${i}_$f a vbias vdd vdd $model [dict get $src w] [dict get $src l]]
+        }
+    }
+    for {set f 1} {$f <= [dict get $casc nf]} {incr f} {
+        lappend lines [fetline Mc$f c vcasc a a $model [dict get $casc w] [dict get $casc l]]
+    }
+    for {set f 1} {$f <= [dict get $sw nf]} {incr f} {
+        lappend lines [fetline Mp$f outp d c c $model [dict get $sw w] [dict get $sw l]]
+        lappend lines [fetline Mn$f outn db c c $model [dict get $sw w] [dict get $sw l]]
+    }
+    writenetlist $name "haa::cell $args" {vdd vbias vcasc d db outp outn} $lines
+    return $name
+}
+
+proc haa::unitargs {device} {
+    return [list -w [dict get $device w] -l [dict get $device l] -nf [dict get $device nf] -dummy [dict get $device dummy]]
+}
+
+# Size checks ahead of any drawing, so a bad cell draws nothing.
+proc haa::checksize {command option device values} {
+    set model [kitdevice $command $device]
+    foreach key {w l} {
+        number $command "$option $key" [dict get $values $key]
+        set least [kitminimum $model ${key}min]
+        if {[dict get $values $key] < $least - 1e-9} {
+            error "$command: $option $key [dict get $values $key] is under the kit's minimum $least for $device"
+        }
+    }
+    count $command "$option nf" [dict get $values nf]
+    count $command "$option dummy" [dict get $values dummy] 0
+}
+
+# Cascode and switch pair, each in its own well. The switches are flipped so
+# that their sources meet the cascode drain on one strap (node c).
+proc haa::head {name casc sw} {
+    variable pins
+    fresh $name
+    set c [place $casc 0 0]
+    set cbox [dict get $c d]
+    set s $pins($sw)
+    set sy [expr {[lindex $cbox 3] + [lindex [dict get $s s] 1]}]
+    set swidth [expr {[lindex [dict get $s g] 2] - [lindex [dict get $s b] 0]}]
+    set x1 [expr {[lindex [dict get $c g] 2] + 1.27 + 1.1 - [lindex [dict get $s b] 0]}]
+    set x2 [expr {$x1 + $swidth + 0.7}]
+    set p [place $sw $x1 $sy v]
+    set n [place $sw $x2 $sy v]
+
+    # one well for the pair
+    rect nwell [expr {[lindex [dict get $p b] 0] - 0.3}] [expr {$sy - [lindex [dict get $s d] 3] + 0.5}] \
+        [expr {[lindex [dict get $n g] 0] - 0.1}] [expr {$sy + 0.2}]
+
+    # node c strap, and the cascode's source tied to its well
+    rect m1 [lindex $cbox 0] [lindex $cbox 1] [lindex [dict get $n s] 2] [lindex $cbox 3]
+    rect m1 [lindex [dict get $p b] 0] [lindex $cbox 1] [lindex [dict get $n b] 2] [lindex $cbox 3]
+    lassign [dict get $c b] bx1 by1 bx2 by2
+    lassign [dict get $c s] sx1 sy1 sx2 sy2
+    rect m1 $bx1 $sy1 $sx2 $sy2
+
+    # pins at the bottom edge: outputs and drives on m1, vcasc on m2 at the top
+    set floor [expr {$sy1 - 0.6}]
+    set ports {}
+    foreach {unit out drive} [list $p outp d $n outn db] {
+        lassign [dict get $unit d] x1 y1 x2 y2
+        rect m1 $x1 $floor $x2 $y2
+        dict set ports $out [list $x1 $floor $x2 [expr {$floor + 0.4}]]
+        lassign [dict get $unit g] x1 y1 x2 y2
+        rect m1 $x1 $floor $x2 $y2
+        dict set ports $drive [list $x1 $floor $x2 [expr {$floor + 0.4}]]
+    }
+    lassign [dict get $c g] gx1 gy1 gx2 gy2
+    set ceiling [expr {[lindex $cbox 3] + 0.6}]
+    set vx [expr {($gx1 + $gx2) / 2.0}]
+    via1 [snapped $vx] [snapped [expr {($gy1 + $gy2) / 2.0}]]
+    rect m2 [snapped [expr {$vx - 0.16}]] [snapped [expr {($gy1 + $gy2) / 2.0 - 0.16}]] [snapped [expr {$vx + 0.16}]] $ceiling
+    dict set ports vcasc [list [snapped [expr {$vx - 0.16}]] [expr {$ceiling - 0.4}] [snapped [expr {$vx + 0.16}]] $ceiling]
+    dict set ports a [list $bx1 $by1 $bx2 $by2]
+    dict set ports bbox [list [expr {$bx1 - 0.3}] $floor [lindex [dict get $n g] 2] $ceiling]
+    foreach port {a vcasc d db outp outn} layer {m1 m2 m1 m1 m1 m1} {
+        pin $port $layer {*}[dict get $ports $port]
+    }
+    save $name
+    set pins($name) $ports
+}
+
+# COUNT copies of UNIT stacked from the origin up, with their wells and
+# sources joined on the left and a vertical met2 rail for the drains and one
+# for the gates to the right, RAILS giving each rail's offset from the units'
+# right edge. Returns the rails, the first gate jumper, the vdd pin and the
+# column's bottom and top.
+proc haa::column {unit count rails} {
+    variable pins
+    set q $pins($unit)
+    set pitch [expr {[lindex [dict get $q d] 3] - [lindex [dict get $q s] 1] + 0.4}]
+    set right [lindex [dict get $q g] 2]
+    set boxes {}
+    foreach offset $rails {
+        lappend boxes [list [expr {$right + $offset}] 0 [expr {$right + $offset + 0.32}] 0]
+    }
+    lassign $boxes arail brail
+    for {set i 0} {$i < $count} {incr i} {
+        set p [place $unit 0 [expr {$i * $pitch}]]
+        lassign [dict get $p b] bx1 by1 bx2 by2
+        lassign [dict get $p s] sx1 sy1 sx2 sy2
+        rect m1 $bx1 $sy1 $sx2 $sy2
+        if {$i < $count - 1} {
+            rect m1 $bx1 $by2 $bx2 [expr {$by2 + 0.4}]
+        }
+        lassign [dict get $p d] dx1 dy1 dx2 dy2
+        rect m1 $dx1 [expr {$dy2 - 0.32}] [lindex $arail 2] $dy2
+        via1 {*}[centre [list [lindex $arail 0] [expr {$dy2 - 0.32}] [lindex $arail 2] $dy2]]
+        lassign [dict get $p g] gx1 gy1 gx2 gy2
+        rect m1 $gx1 $gy1 [lindex $brail 2] $gy2
+        via1 {*}[centre [list [lindex $brail 0] $gy1 [lindex $brail 2] $gy2]]
+        if {$i == 0} {
+            set result [dict create vdd [list $bx1 $sy1 $bx2 $sy2] bottom $sy1 \
+                gate [list [lindex $brail 0] $gy1 [lindex $brail 2] $gy2] \
+                drain [list [lindex $arail 0] [expr {$dy2 - 0.32}] [lindex $arail 2] $dy2]]
+        }
+        set top $by2
+    }
+    dict set result top $top
+    dict set result pitch $pitch
+    dict set result rails $boxes
+    return $result
+}

@@ -1,0 +1,207 @@
+namespace eval haa {
+    variable devices {
+        pfet_01v8 {type p diff pdiff contact pdc well nwell tap nsd tapcontact nsc}
+        nfet_01v8 {type n diff ndiff contact ndc well {} tap psd tapcontact psc}
+    }
+    # finger rules (um): contact to gate, contact, diffusion end beyond contact
+    variable rule {
+        contact 0.17 togate 0.08 diffend 0.06 endcap 0.13 liover 0.08
+        m1over 0.03 m1end 0.06 polypad 0.33 polyenclose 0.08 wellenclose 0.2
+        tapwidth 0.41 tapspace 0.4 barspace 0.25 m1bar 0.3 m1space 0.3
+    }
+}
+
+# One transistor as a row of fingers with optional dummy fingers at each end,
+# its own well (pfet) and a body tap strip on the left. Draws cell NAME and
+# writes its netlist; returns a dict of the port boxes in the cell.
+proc haa::unit {device args} {
+    variable devices
+    variable pins
+    set command "haa::unit"
+    set model [kitdevice $command $device]
+    set o [options $command {w "" l "" nf 1 dummy 0 name ""} $args]
+    foreach key {w l} {
+        if {[dict get $o $key] eq ""} {
+            error "$command: option \"-$key\" is required"
+        }
+        number $command -$key [dict get $o $key]
+    }
+    set w [dict get $o w]
+    set l [dict get $o l]
+    set nf [count $command -nf [dict get $o nf]]
+    set dummy [count $command -dummy [dict get $o dummy] 0]
+    set wmin [kitminimum $model wmin]
+    set lmin [kitminimum $model lmin]
+    if {$w < $wmin - 1e-9} {
+        error "$command: -w $w is under the kit's minimum width $wmin for $device"
+    }
+    if {$l < $lmin - 1e-9} {
+        error "$command: -l $l is under the kit's minimum length $lmin for $device"
+    }
+    if {abs([snapped $w] - $w) > 1e-9 || abs([snapped $l] - $l) > 1e-9} {
+        error "$command: -w $w and -l $l must lie on the 5 nm grid"
+    }
+    set name [dict get $o name]
+    if {$name eq ""} {
+        set name unit_[string range $device 0 3]
+    }
+
+    fresh $name
+    set ports [fingers [dict get $devices $device] $w $l $nf $dummy]
+    foreach {port layer} {d m1 g m1 s m1 b m1} index {1 2 3 4} {
+        pin $port $layer {*}[dict get $ports $port] $index
+    }
+    save $name
+    set pins($name) $ports
+
+    set lines {}
+    for {set i 1} {$i <= $nf} {incr i} {
+        lappend lines [fetline M$i d g s b $model $w $l]
+    }
+    writenetlist $name "haa::unit $device [join $args]" {d g s b} $lines
+    return $ports
+}
+
+# Paint the fingers into the current cell with the diffusion's lower left at
+# the origin. Returns the port boxes {d .. g .. s .. b .. bbox ..}.
+proc haa::fingers {kind w l nf dummy} {
+    variable rule
+    dict with rule {}
+    set diff [dict get $kind diff]
+    set gates [expr {$nf + 2 * $dummy}]
+    set middle [expr {2 * $togate + $contact}]
+    set end [expr {$diffend + $contact + $togate}]
+    set width [expr {2 * $end + $gates * $l + ($gates - 1) * $middle}]
+
+    rect $diff 0 0 $width $w
+
+    # contact columns and gates
+    set columns {}
+    set x $diffend
+    for {set i 0} {$i <= $gates} {incr i} {
+        lappend columns $x
+        set x [expr {$x + $contact + $togate + $l + $togate}]
+    }
+    set gatex {}
+    foreach column [lrange $columns 0 end-1] {
+        lappend gatex [expr {$column + $contact + $togate}]
+    }
+    foreach x1 $gatex {
+        rect poly $x1 -$endcap [expr {$x1 + $l}] [expr {$w + $endcap}]
+    }
+    set cy1 $diffend
+    set cy2 [expr {$w - $diffend}]
+    foreach x1 $columns {
+        set x2 [expr {$x1 + $contact}]
+        rect li $x1 [expr {$cy1 - $liover}] $x2 [expr {$cy2 + $liover}]
+        rect [dict get $kind contact] $x1 $cy1 $x2 $cy2
+    }
+
+    # the first active column is a source; sources and drains alternate
+    set first $dummy
+    set last [expr {$dummy + $nf}]
+    set sbar [list 0 [expr {-$barspace - $polypad - $m1space - $m1bar}] $width [expr {-$barspace - $polypad - $m1space}]]
+    set dbar [list 0 [expr {$w + $barspace + $polypad + $m1space}] $width [expr {$w + $barspace + $polypad + $m1space + $m1bar}]]
+    for {set i $first} {$i <= $last} {incr i} {
+        set x1 [lindex $columns $i]
+        set x2 [expr {$x1 + $contact}]
+        rect m1c $x1 $cy1 $x2 $cy2
+        if {($i - $first) % 2 == 0} {
+            rect m1 [expr {$x1 - $m1over}] [lindex $sbar 1] [expr {$x2 + $m1over}] [expr {$cy2 + $m1end}]
+        } else {
+            rect m1 [expr {$x1 - $m1over}] [expr {$cy1 - $m1end}] [expr {$x2 + $m1over}] [lindex $dbar 3]
+        }
+    }
+    set sx1 [expr {[lindex $columns $first] - $m1over}]
+    set sx2 [expr {[lindex $columns $last] + $contact + $m1over}]
+    lset sbar 0 $sx1
+    lset sbar 2 $sx2
+    lset dbar 0 $sx1
+    lset dbar 2 $sx2
+    rect m1 {*}$sbar
+    rect m1 {*}$dbar
+
+    # active gates join a poly bar above the diffusion
+    set gx1 [expr {[lindex $gatex $first] - $polyenclose}]
+    set gx2 [expr {[lindex $gatex [expr {$last - 1}]] + $l + $polyenclose}]
+    set py1 [expr {$w + $barspace}]
+    set py2 [expr {$py1 + $polypad}]
+    rect poly $gx1 $py1 $gx2 $py2
+    foreach x1 [lrange $gatex $first [expr {$last - 1}]] {
+        rect poly $x1 $w [expr {$x1 + $l}] $py1
+        set cx1 [snapped [expr {$x1 + ($l - $contact) / 2.0}]]
+        rect pc $cx1 [expr {$py1 + $polyenclose}] [expr {$cx1 + $contact}] [expr {$py2 - $polyenclose}]
+    }
+    # A second tap strip on the right keeps every part of a wide diffusion
+    # within the 15 um of a tap that the latch-up rule asks for.
+    set righttap [expr {$width > 12.0}]
+    set rx1 [expr {$width + $tapspace}]
+    set rx2 [expr {$rx1 + $tapwidth}]
+
+    # gate pin at the right end, beyond the drain columns
+    set padx1 [expr {($righttap ? $rx2 : $width) + $m1space}]
+    set padx2 [expr {$padx1 + $contact + 2 * $m1over}]
+    rect li $gx1 $py1 [expr {$padx2 - $m1over}] $py2
+    rect m1c [expr {$padx1 + $m1over}] [expr {$py1 + $polyenclose}] [expr {$padx2 - $m1over}] [expr {$py2 - $polyenclose}]
+    set gpin [list $padx1 [expr {$py1 - 0.04}] $padx2 [expr {$py2 + 0.04}]]
+    rect m1 {*}$gpin
+
+    # dummies: gate tied through a poly pad below to both neighbouring columns
+    set dummies {}
+    for {set i 0} {$i < $dummy} {incr i} {
+        lappend dummies $i [expr {$gates - 1 - $i}]
+    }
+    set qy2 [expr {-$barspace}]
+    set qy1 [expr {$qy2 - $polypad}]
+    foreach g $dummies {
+        set x1 [lindex $gatex $g]
+        set xm [expr {$x1 + $l / 2.0}]
+        set px1 [snapped [expr {min($x1, $xm - $contact / 2.0 - $polyenclose)}]]
+        set px2 [snapped [expr {max($x1 + $l, $xm + $contact / 2.0 + $polyenclose)}]]
+        rect poly $x1 [expr {-$endcap}] [expr {$x1 + $l}] 0
+        rect poly $x1 $qy2 [expr {$x1 + $l}] [expr {-$endcap}]
+        rect poly $px1 $qy1 $px2 $qy2
+        set cx1 [snapped [expr {$xm - $contact / 2.0}]]
+        rect pc $cx1 [expr {$qy1 + $polyenclose}] [expr {$cx1 + $contact}] [expr {$qy2 - $polyenclose}]
+        set left [lindex $columns $g]
+        set right [expr {[lindex $columns [expr {$g + 1}]] + $contact}]
+        rect li $left $qy1 $right $qy2
+        rect li $left $qy1 [expr {$left + $contact}] $cy1
+        rect li [expr {$right - $contact}] $qy1 $right $cy1
+    }
+
+    # body tap strip on the left
+    set tx2 [expr {-$tapspace}]
+    set tx1 [expr {$tx2 - $tapwidth}]
+    set ty1 [lindex $sbar 1]
+    set ty2 [lindex $dbar 3]
+    rect [dict get $kind tap] $tx1 0 $tx2 $w
+    set kx1 [expr {($tx1 + $tx2 - $contact) / 2.0}]
+    rect li $kx1 [expr {$cy1 - $liover}] [expr {$kx1 + $contact}] [expr {$cy2 + $liover}]
+    rect [dict get $kind tapcontact] $kx1 $cy1 [expr {$kx1 + $contact}] $cy2
+    rect m1c $kx1 $cy1 [expr {$kx1 + $contact}] $cy2
+    if {$righttap} {
+        set ty1 [expr {$ty1 - $m1space - $m1bar}]
+    }
+    set bpin [list [expr {$kx1 - $m1over}] $ty1 [expr {$kx1 + $contact + $m1over}] $ty2]
+    rect m1 {*}$bpin
+    set wellx2 $width
+    if {$righttap} {
+        rect [dict get $kind tap] $rx1 0 $rx2 $w
+        set kx1 [expr {($rx1 + $rx2 - $contact) / 2.0}]
+        rect li $kx1 [expr {$cy1 - $liover}] [expr {$kx1 + $contact}] [expr {$cy2 + $liover}]
+        rect [dict get $kind tapcontact] $kx1 $cy1 [expr {$kx1 + $contact}] $cy2
+        rect m1c $kx1 $cy1 [expr {$kx1 + $contact}] $cy2
+        rect m1 [expr {$kx1 - $m1over}] $ty1 [expr {$kx1 + $contact + $m1over}] [expr {$cy2 + $m1end}]
+        rect m1 [lindex $bpin 0] $ty1 [expr {$kx1 + $contact + $m1over}] [expr {$ty1 + $m1bar}]
+        set wellx2 $rx2
+    }
+
+    set well [dict get $kind well]
+    if {$well ne ""} {
+        rect $well [expr {$tx1 - $wellenclose}] [expr {-$wellenclose}] [expr {$wellx2 + $wellenclose}] [expr {$w + $wellenclose}]
+    }
+    set left [expr {$tx1 - ($well eq "" ? 0 : $wellenclose)}]
+    set right [expr {max([lindex $gpin 2], $wellx2 + ($well eq "" ? 0 : $wellenclose))}]
+    return [dict create s $sbar d $dbar g $gpin b $bpin bbox [list $left $ty1 $right [lindex $dbar 3]]]
+}

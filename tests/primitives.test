@@ -1,0 +1,121 @@
+namespace import ::tcltest::*
+
+set netdir [file join [tcltest::temporaryDirectory] nets]
+set haa::netdir $netdir
+
+proc cells_now {} {
+    return [lsort [cellname list allcells]]
+}
+
+proc written {} {
+    global netdir
+    return [lsort [glob -nocomplain -directory $netdir -tails *.spice]]
+}
+
+# Run a bad call and return its message, but only if it drew no cell and wrote
+# no netlist.
+proc refused {script} {
+    set cells [cells_now]
+    set files [written]
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    if {[cells_now] ne $cells} {
+        return "drew [list {*}[lmap c [cells_now] {expr {$c in $cells ? [continue] : $c}}]]: $message"
+    }
+    if {[written] ne $files} {
+        return "wrote a netlist: $message"
+    }
+    return $message
+}
+
+# haa::unit
+
+test unit-nokit {a device that is not a kit device stops and names it} -body {
+    refused {haa::unit nokit -w 1 -l 1 -name bad_nokit}
+} -match glob -result {*"nokit" is not a kit device*}
+
+foreach device {pfet_01v8 nfet_01v8} {
+    test unit-$device-w-under {width just under the kit minimum} -body {
+        refused [list haa::unit $device -w 0.415 -l 0.15 -name bad_w]
+    } -match glob -result {*-w 0.415 is under the kit's minimum width 0.42*}
+
+    test unit-$device-l-under {length just under the kit minimum} -body {
+        refused [list haa::unit $device -w 0.42 -l 0.145 -name bad_l]
+    } -match glob -result {*-l 0.145 is under the kit's minimum length 0.15*}
+
+    test unit-$device-at-minimum {exactly the kit minimum draws the cell and its netlist} -body {
+        haa::unit $device -w 0.42 -l 0.15 -name min_$device
+        list [expr {"min_$device" in [cells_now]}] [file exists [file join $netdir min_$device.spice]]
+    } -result {1 1}
+}
+
+test unit-unknown-option {an unknown option stops and names it} -body {
+    refused {haa::unit pfet_01v8 -w 1 -l 1 -wide 2 -name bad_opt}
+} -match glob -result {*unknown option "-wide"*}
+
+test unit-missing-value {an option without its value stops and names it} -body {
+    refused {haa::unit pfet_01v8 -w 1 -l}
+} -match glob -result {*option "-l" has no value*}
+
+test unit-missing-size {a unit without its length stops} -body {
+    refused {haa::unit pfet_01v8 -w 1 -name bad_size}
+} -match glob -result {*option "-l" is required*}
+
+test unit-not-a-number {a width that is not a number stops and names it} -body {
+    refused {haa::unit pfet_01v8 -w wide -l 1 -name bad_number}
+} -match glob -result {*-w "wide" is not a number*}
+
+test unit-off-grid {a size off the 5 nm grid stops} -body {
+    refused {haa::unit pfet_01v8 -w 1.002 -l 1 -name bad_grid}
+} -match glob -result {*must lie on the 5 nm grid*}
+
+test unit-bad-fingers {a finger count of zero stops} -body {
+    refused {haa::unit pfet_01v8 -w 1 -l 1 -nf 0 -name bad_nf}
+} -match glob -result {*-nf "0" must be a whole number of at least 1*}
+
+test unit-netlist {the netlist comes from the parameters, one line a finger} -body {
+    haa::unit pfet_01v8 -w 2 -l 0.5 -nf 3 -dummy 1 -name net_pfet
+    set in [open [file join $netdir net_pfet.spice]]
+    set text [read $in]
+    close $in
+    list [regexp -all -line {^XM\d d g s b sky130_fd_pr__pfet_01v8 w=2 l=0.5$} $text] \
+        [regexp -line {^\.subckt net_pfet d g s b$} $text]
+} -result {3 1}
+
+# haa::cell
+
+set good {-src {w 3 l 6} -casc {w 4 l 0.5 nf 2} -sw {w 2 l 0.15}}
+
+test cell-missing-length {a device without its length stops and names it} -body {
+    refused {haa::cell -src {w 3} -casc {w 4 l 0.5} -sw {w 2 l 0.15} -name bad_cell}
+} -match glob -result {*-src needs its l*}
+
+test cell-under-minimum {a switch just under the kit's minimum length stops} -body {
+    refused {haa::cell -src {w 3 l 6} -casc {w 4 l 0.5} -sw {w 2 l 0.145} -name bad_cell}
+} -match glob -result {*-sw l 0.145 is under the kit's minimum 0.15*}
+
+test cell-narrow {a cascode just under the kit's minimum width stops} -body {
+    refused {haa::cell -src {w 3 l 6} -casc {w 0.415 l 0.5} -sw {w 2 l 0.15} -name bad_cell}
+} -match glob -result {*-casc w 0.415 is under the kit's minimum 0.42*}
+
+test cell-unknown-key {an unknown key in a device stops and names it} -body {
+    refused {haa::cell -src {w 3 l 6 m 2} -casc {w 4 l 0.5} -sw {w 2 l 0.15} -name bad_cell}
+} -match glob -result {*-src has an unknown key "m"*}
+
+test cell-unknown-option {an unknown option stops and names it} -body {
+    refused {haa::cell {*}$good -bias {w 1 l 1} -name bad_cell}
+} -match glob -result {*unknown option "-bias"*}
+
+test cell-missing-value {an option without its value stops and names it} -body {
+    refused {haa::cell {*}$good -name}
+} -match glob -result {*option "-name" has no value*}
+
+test cell-odd-list {a device that is not a key and value list stops} -body {
+    refused {haa::cell -src {w 3 l} -casc {w 4 l 0.5} -sw {w 2 l 0.15} -name bad_cell}
+} -match glob -result {*-src "w 3 l" is not a list of keys and values*}
+
+test cell-draws {the cell at its minimum sizes draws and writes its netlist} -body {
+    haa::cell -src {w 0.42 l 0.15} -casc {w 0.42 l 0.15 nf 1} -sw {w 0.42 l 0.15} -name min_cell
+    list [expr {"min_cell" in [cells_now]}] [file exists [file join $netdir min_cell.spice]]
+} -result {1 1}
