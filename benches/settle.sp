@@ -37,22 +37,29 @@ let tail = time ge 15n
 
 * on-current from the end of the on phase, then the last sample outside the 1 % band after each edge
 let i_on = mean(i(vp) * tail * on_phase) / mean(tail * on_phase)
+let early = (time ge 15n) * (time le 15.5n)
+let late = (time ge 16.4n) * (time le 16.9n)
+let drift = abs(mean(i(vp) * late) / mean(late) - mean(i(vp) * early) / mean(early))
 let on_last = vecmax(time * on_phase * (abs(i(vp) - i_on) gt 0.01 * i_on))
 let off_last = vecmax(time * off_phase * (abs(i(vp)) gt 0.01 * i_on))
 let settle = (max(on_last - 2.05n, off_last - 17.05n) + dt) * 1e9
 
 let i_on_rvg = mean(i(vp2) * tail * on_phase) / mean(tail * on_phase)
+let drift_rvg = abs(mean(i(vp2) * late) / mean(late) - mean(i(vp2) * early) / mean(early))
 let on_last_rvg = vecmax(time * on_phase * (abs(i(vp2) - i_on_rvg) gt 0.01 * i_on_rvg))
 let off_last_rvg = vecmax(time * off_phase * (abs(i(vp2)) gt 0.01 * i_on_rvg))
 let settle_rvg = (max(on_last_rvg - 2.05n, off_last_rvg - 17.05n) + dt) * 1e9
 
-* no figure when the last exit falls in the final 4 ns of a phase, because the current never settled there
-if on_last gt 13n | off_last gt 28n | on_last lt 2.05n | off_last lt 17.05n
+* No figure when the last exit falls in the final 4 ns of a phase, because the
+* current never settled there. The on-current itself comes from the end of the
+* on phase, so a tail still drifting there by 0.17 % (an exponential that
+* reaches the 1 % band only after 13 ns) is refused as well.
+if on_last gt 13n | off_last gt 28n | on_last lt 2.05n | off_last lt 17.05n | drift gt 0.0017 * i_on
   echo "error: outp current has not settled into the 1 % band"
 else
   echo "t_settle_ns = $&settle"
 end
-if on_last_rvg gt 13n | off_last_rvg gt 28n | on_last_rvg lt 2.05n | off_last_rvg lt 17.05n
+if on_last_rvg gt 13n | off_last_rvg gt 28n | on_last_rvg lt 2.05n | off_last_rvg lt 17.05n | drift_rvg gt 0.0017 * i_on_rvg
   echo "error: outp current behind 1 kOhm has not settled into the 1 % band"
 else
   echo "t_settle_rvg_ns = $&settle_rvg"

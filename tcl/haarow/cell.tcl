@@ -135,8 +135,10 @@ proc haa::head {name casc sw} {
     lassign [dict get $c s] sx1 sy1 sx2 sy2
     rect m1 $bx1 $sy1 $sx2 $sy2
 
-    # pins at the bottom edge: outputs and drives on m1, vcasc on m2 at the top
-    set floor [expr {$sy1 - 0.6}]
+    # pins at the bottom edge: outputs and drives on m1, vcasc on m2 at the top;
+    # the switches hang from the node c strap, so a narrow cascode leaves them
+    # lower than its own source bar
+    set floor [expr {min($sy1, [lindex [dict get $p bbox] 1], [lindex [dict get $n bbox] 1]) - 0.6}]
     set ports {}
     foreach {unit out drive} [list $p outp d $n outn db] {
         lassign [dict get $unit d] x1 y1 x2 y2

@@ -199,7 +199,9 @@ proc haa::fingers {kind w l nf dummy} {
 
     set well [dict get $kind well]
     if {$well ne ""} {
-        rect $well [expr {$tx1 - $wellenclose}] [expr {-$wellenclose}] [expr {$wellx2 + $wellenclose}] [expr {$w + $wellenclose}]
+        # a narrow device still needs the well's minimum width of 0.84 um
+        set grow [snapped [expr {max($wellenclose, (0.84 - $w) / 2.0 + 0.005)}]]
+        rect $well [expr {$tx1 - $wellenclose}] [expr {-$grow}] [expr {$wellx2 + $wellenclose}] [expr {$w + $grow}]
     }
     set left [expr {$tx1 - ($well eq "" ? 0 : $wellenclose)}]
     set right [expr {max([lindex $gpin 2], $wellx2 + ($well eq "" ? 0 : $wellenclose))}]
