@@ -1,0 +1,243 @@
+Design review
+=============
+
+This table carries every finding of the review of the dac16 plan, the cases
+of the second review of the plan, and the faults found while the cells were
+built. Each finding names the test or run that covers it. A part that is not
+built yet is marked as planned in a later issue, and its row stays on
+signoff/pending.
+
+Figures name their run. "Sign-off run" means ``signoff run
+signoff/dac16.toml`` at this release, whose table is written to
+build/signoff/dac16/spec/values.csv. "Study run" means ``signoff sim
+signoff/dac16.toml BENCH`` on the extracted netlists, with the options given.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 1
+     - Whole cells on a 4 x 4 grid leave a gradient INL of 0.019 to 0.041
+       LSB at ff, -40 C, over the 0.02 LSB row, whatever the order.
+     - high
+     - Each cell source is four quarters, and the array places them on
+       point-symmetric sites (``-place quadquad``). ``haa::cell`` draws the
+       source as four quarters already.
+     - Planned in a later issue: inl_steps and inl_sum in four directions,
+       and the linear_placement fault.
+   * - 2
+     - cascode_l_cut cannot fail rout_ac, because the long source alone keeps
+       the cell far above 5 MOhm, and a source short enough to fall under it
+       misses unit_sigma.
+     - high
+     - None in the design. The source is not shortened. The fault entry and
+       its pending row stay, with the runs below.
+     - The fault entry in CI, and the cascode fault runs below.
+   * - 3
+     - A delvto on the instance line of the kit's pfet is ignored without a
+       warning, so the INL rows would read zero.
+     - high
+     - ``alter`` on the inner device, fingers classified by their nets, the
+       applied span checked and one quarter compared with gm/I.
+     - Planned in a later issue: the inl bench and its tcltest cases.
+   * - 4
+     - With "c" extraction the two INL codings give one number for any
+       input.
+     - medium
+     - ``dac16`` is extracted with "rc", and the placement check compares
+       every quarter with the table.
+     - Planned in a later issue: the inl rows on the "rc" netlist and the
+       ring and placement check.
+   * - 5
+     - The behavioural loop drops a cell with pointers modulo 17, sums
+       pointers in DWA and clips at OSR 8.
+     - medium
+     - Pointers modulo 16, DWA advanced by the code, the smallest OSR with
+       an amplitude of at most 0.75, clips counted.
+     - Planned in a later issue: the loop's tcltest cases.
+   * - 6
+     - A ring check that looks for the rings it finds passes with the ntap
+       ring deleted.
+     - medium
+     - The expected rings come from a fixed list in tests/cases/.
+     - Planned in a later issue: the ring_deleted fault and the check's
+       tcltest cases.
+   * - 7
+     - A replica beside the grid moves every cell's overdrive under a
+       gradient.
+     - low
+     - The replica quarters of ``ubias`` go on point-symmetric sites of the
+       dummy ring. ``ubias`` already draws its replica as four quarters of
+       the cell's size.
+     - Planned in a later issue: the inl rows with the replica classified.
+   * - 8
+     - The 200 fF of the settling row stands across an ideal source and
+       does not change the figure.
+     - low
+     - The row is kept as specified. The settle bench also prints
+       t_settle_rvg_ns with the virtual ground behind 1 kOhm, which gates
+       nothing.
+     - Sign-off run: t_settle_ns at most 0.638 ns (ss, -40 C);
+       t_settle_rvg_ns at most 1.091 ns (ff, 85 C).
+
+The review also found the following holding, and the sign-off run confirms
+those that concern the cells built so far. Both methods of output
+resistance agree within 7 % at every point (202.5 to 800.0 MOhm at 1 kHz,
+192.6 to 750.7 MOhm from the slope). Headroom holds at all nine points, with
+the source at least 0.124 V above its saturation voltage (ff, -40 C) and
+vcasc between 0.170 and 0.282 V. One cell carries 9.73 to 9.93 uA, so 16
+cells would give 155.7 to 158.9 uA. The gm/I of the source is 5.66 /V at
+tt, -40 C (study run of source_alone), which gives a current sigma of 0.39 %
+for one cell.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - The cells push current into a virtual ground at 0.9 V, so the
+       current-to-voltage stage gives 0.9 V - 160 uA x 6.25 kOhm = -0.1 V
+       at code 16 (0.025 V at code 14), below its own ground. outn does the
+       same at low codes. Every dac16 row passes, because its benches hold
+       the outputs with ideal sources. The case holds by this calculation;
+       nothing was simulated, because the stage is not built.
+     - high
+     - Not built yet. The rule is on the op-amp's pending row: the output
+       must stay inside the rails at every code, with an 80 uA sink from the
+       same reference at each summing node, so that the output swings from
+       1.4 V to 0.4 V.
+     - Planned in a later issue: the op-amp's bench over codes 0 to 16.
+   * - R2
+     - The tile is to be signed off with a decoder that exists only as an
+       XSPICE model, which can't be drawn, extracted or compared, and
+       nothing planned drives the 32 d and db lines.
+     - high
+     - Not built yet. The rule is on the decoder's pending row: the tile
+       needs a transistor-level decoder with retiming and d/db drivers from
+       the project's own cells, with the XSPICE model as its reference, and
+       the settle bench rerun with the extracted drivers.
+     - Planned in a later issue.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - B1
+     - Magic's ``load`` reads a cell saved by an earlier run, so a cell
+       drawn again received the new drawing on top of the old one. In
+       ``ubias`` this shorted vbias to vcasc through stale vias.
+     - high
+     - ``haa::fresh`` removes the saved copy before it loads a cell that is
+       not in memory.
+     - tcltest unit-redraw.
+   * - B2
+     - With a cascode narrower than about 0.62 um the switch pair hangs
+       below the head's pin row, and outp, outn and node c were shorted.
+     - high
+     - The pin row of the head is placed below the lowest of the cascode
+       and both switches.
+     - tcltest cell-ports-apart-0.42 and cell-ports-apart-4.
+   * - B3
+     - A unit narrower than 0.44 um drew an n-well under its minimum width
+       of 0.84 um.
+     - medium
+     - The well grows to its minimum width around a narrow diffusion.
+     - tcltest unit-pfet_01v8-drc-at-minimum, unit-nfet_01v8-drc-at-minimum
+       and cell-drc-narrow-cascode.
+   * - B4
+     - The settle bench takes the on-current from the end of the on phase,
+       so a tail still rising there lowered the target and a slow edge was
+       reported as settled.
+     - medium
+     - The bench also refuses a figure when the mean current moves by more
+       than 0.17 % between 15 and 16.9 ns, which is where a single
+       exponential reaches the 1 % band only after 13 ns.
+     - tcltest settle-drifting-rise (2.6 ns, refused) and
+       settle-rise-inside (2.3 ns, figure given).
+   * - B5
+     - vcasc is a high-impedance node. One switching cell moves it by 5 to
+       6 mV on the schematic, and 16 cells will share it in the array.
+     - low
+     - Open. Decoupling of vcasc and vbias is to be simulated with the
+       array.
+     - Planned in a later issue: settling of the array.
+
+Cascode fault runs
+------------------
+
+The fault cascode_l_cut cuts the cascode of ``ucell`` to L = 0.15 um. Its
+entry asks for a failure of rout_ac, which the runs below show out of reach
+in a design that meets unit_sigma. The fault's pending row stays. All runs
+are on the extracted netlists of ``ucell`` and ``ubias`` unless stated, at
+the nine points of the rows. The attempts were run on a copy of the
+repository with layout/ucell.tcl edited as stated and ``make layout views``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cascode
+     - rout_ac, least (MOhm)
+     - rout_dc, least (MOhm)
+     - Where
+   * - design (sign-off run)
+     - 2 x 4 / 0.5
+     - 202.5
+     - 192.6
+     - ss, 85 C
+   * - attempt 1, the fault as written (sign-off run, faults)
+     - 2 x 4 / 0.15
+     - 22.7
+     - 22.5
+     - ff, 85 C
+   * - attempt 2, the weakest legal cascode (study run of rout)
+     - 2 x 0.42 / 0.15
+     - 17.8
+     - 17.3
+     - ss, 85 C
+   * - attempt 3, the source alone at 0.9 V (study run of source_alone,
+       ``--corner ff --at temp=85``)
+     - none
+     - 19.08
+     - 18.98
+     - ff, 85 C
+
+Attempt 1 at the other points gives 24.2 to 308 MOhm, with only 39 mV left
+across the cascode at ff, 85 C. Attempt 3 at the nine points gives 18.8 to
+21.9 MOhm. The source devices of source_alone are written in the deck, so
+they are schematic devices, while its ``ubias`` is extracted. The plan's
+figures of 10.9 MOhm for the cut cascode and 7.8 MOhm for the source alone
+were not reproduced: these runs give two to two and a half times more.
+
+A length scan of the source alone at the same 72 um2 gate area, run once on
+a scratch copy and not kept, crossed 5 MOhm at about L = 1.5 um (4.94 MOhm at
+ff, 85 C). At L = 1 um (four quarters of 18 / 1) it gives 2.87 MOhm
+at ff, 85 C, and its gm/I at tt, -40 C is 20.4 /V, so one cell has a current
+sigma of 1.41 % against the 0.5 % of unit_sigma (study run of source_alone,
+``--corner tt --at temp=-40``). The 12 / 6 source of the design has 5.66 /V
+and 0.39 %. In that run the gm/I from a 1 mV gate step and the simulator's
+operating-point value agree within 0.2 %.
