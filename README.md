@@ -38,10 +38,11 @@ Monte Carlo bench exists.
 | signoff | the machine's | the sign-off of every cell and row |
 | sky130A | under `$PDK_ROOT` | the process kit |
 
-`.ci/run` installs any of Magic, netgen, ngspice, Tcl, tcllib and make that is
-missing from Debian's packages (`magic`, `netgen-lvs`, `ngspice`, `tcl8.6`,
-`tcllib`, `make`). Debian's Magic and ngspice may be older than the versions
-above.
+`.ci/run` installs any of netgen, ngspice, Tcl, tcllib and make that is
+missing, from Debian's packages (`netgen-lvs`, `ngspice`, `tcl8.6`, `tcllib`,
+`make`). Debian serves ngspice 44, the nearest to 45, and netgen 1.5.133.
+Debian 13 serves no Magic package, so a machine without Magic 8.3 on its path
+stops with a message; the chip machines of this project have Magic 8.3.629.
 
 ## Layout
 
