@@ -2,7 +2,7 @@ PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG = signoff/dac16.toml
-CELLS = unit_pfet unit_nfet ucell ubias
+CELLS = unit_pfet unit_nfet ucell ubias unit_pfet_min unit_nfet_min ucell_narrow
 CORNER ?= tt
 N ?= 40
 
@@ -23,7 +23,7 @@ kit:
 
 layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl layout/common.tcl $(wildcard tcl/haarow/*.tcl) | kit
+build/gds/%.gds: layout/%.tcl layout/common.tcl layout/sizes.tcl $(wildcard tcl/haarow/*.tcl) | kit
 	@mkdir -p build/log
 	$(MAGIC) $< > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
 	@test -f $@ || { echo "$< wrote no $@"; tail -20 build/log/$*.log; exit 1; }

@@ -1,9 +1,9 @@
 * ubias, written by layout/ubias.tcl from its parameters
 .subckt ubias vdd vss iref vbias vcasc
-XMr1 ar vbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
-XMr2 ar vbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
-XMr3 ar vbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
-XMr4 ar vbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
+XMr1_1 ar vbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
+XMr2_1 ar vbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
+XMr3_1 ar vbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
+XMr4_1 ar vbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
 XMrc1 vbias vcasc ar ar sky130_fd_pr__pfet_01v8 w=4 l=0.5
 XMrc2 vbias vcasc ar ar sky130_fd_pr__pfet_01v8 w=4 l=0.5
 XMw1 vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5

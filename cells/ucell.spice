@@ -1,4 +1,4 @@
-* ucell, written by haa::cell -src {w 3 l 6} -casc {w 4 l 0.5 nf 2} -sw {w 2 l 0.15} -name ucell from its parameters
+* ucell, written by haa::cell -src {w 3 l 6 nf 1 dummy 0} -casc {w 4 l 0.5 nf 2 dummy 1} -sw {w 2 l 0.15 nf 1 dummy 1} -name ucell from its parameters
 .subckt ucell vdd vbias vcasc d db outp outn
 XMs1_1 a vbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
 XMs2_1 a vbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6

@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table carries every finding of the review of the dac16 plan, the cases
-of the second review of the plan, and the faults found while the cells were
-built. Each finding names the test or run that covers it. A part that is not
+These tables carry every finding of the review of the dac16 plan, the cases
+of the second review of the plan and of the review of the next release, and
+the faults found while the cells were built. Each finding names the test or run that covers it. A part that is not
 built yet is marked as planned in a later issue, and its row stays on
 signoff/pending.
 
@@ -128,10 +128,72 @@ Second review of the plan
        XSPICE model, which can't be drawn, extracted or compared, and
        nothing planned drives the 32 d and db lines.
      - high
-     - Not built yet. The rule is on the decoder's pending row: the tile
-       needs a transistor-level decoder with retiming and d/db drivers from
-       the project's own cells, with the XSPICE model as its reference, and
-       the settle bench rerun with the extracted drivers.
+     - Not built yet. The rule is on the decoder's pending row: the decoder
+       is a synthesized block of the kit's standard cells with the XSPICE
+       model as its reference, and the switches are driven by ``drv16``, a
+       drawn row of retiming flip-flops and d/db drivers (rows N2 and N3).
+     - Planned in a later issue.
+
+Review of the next release
+--------------------------
+
+A second review of the next-release plan found four cases. Each fix is in
+the plan, and each rule is in the reason of the pending row of the part it
+concerns (``haarow:release:tile``, ``haarow:release:decoder`` and
+``haarow:release:opamp``), where it stays until the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - N1
+     - A transistor-level SNR bench of the tile (450 or more MOSFETs with
+       "rc", about 50 time points a clock) takes 14 to 69 minutes for
+       4,096 clocks at one corner and up to 9 hours for the loop's 32,768,
+       so CI would time out.
+     - high
+     - CI runs a short transient of a 272-clock directed sequence at tt and
+       two extreme corners, and checks each settled output against Rf (k
+       I_unit - I_sink) and the selected cells at every clock. The
+       transistor-level SNR runs outside CI, with its record length and run
+       time written down.
+     - Planned in a later issue.
+   * - N2
+     - At the design point the loop's codes run only from 1 to 15, so a
+       decoder whose end pointer wraps at code 16 passes every bench, the
+       routed gate-level decoder is never simulated, and a transparent latch
+       passes a late decoder output straight to its switch.
+     - medium
+     - A directed sequence of every code 0 to 16 at every pointer 0 to 15,
+       run with the loop's sequence on the Tcl selector, the XSPICE model
+       and the routed netlist, with all 16 selections compared at every
+       clock. Retiming is edge-triggered, with setup and hold checked at ss,
+       -40 C, and the pointer has a reset.
+     - Planned in a later issue.
+   * - N3
+     - Latches and drivers drawn inside ``dac16`` add pfets and dummy
+       fingers that break the exact device classes of the inl bench (64
+       quarters, 4 replica quarters, 32 dummies), so linear_placement would
+       fail by a crash, and every d pin would end at a latch.
+     - medium
+     - The flip-flops and drivers form ``drv16``, a block of its own placed
+       against the heads row, so ``dac16``, its inl bench and its placement
+       check stay as they are.
+     - Planned in a later issue.
+   * - N4
+     - With the feedback resistor alone against about 0.5 pF, the virtual
+       ground jumps 39 to 48 mV for each code of a step, and the loop makes
+       steps of two and three codes on a quarter of its clocks. Three codes
+       take the cascodes of the on cells out of saturation at ss, 85 C,
+       where their margin is 0.107 V.
+     - medium
+     - A cap_mim_m3_1 across each feedback resistor: 2 pF gives about 17 mV
+       a code and 5 pF about 10 mV, with its pole at 5 MHz for 5 pF.
      - Planned in a later issue.
 
 Found while building
@@ -160,14 +222,16 @@ Found while building
      - high
      - The pin row of the head is placed below the lowest of the cascode
        and both switches.
-     - tcltest cell-ports-apart-0.42 and cell-ports-apart-4.
+     - Sign-off run: lvs of ``ucell_narrow`` (2 x 0.42 / 0.15 cascode) and
+       of ``ucell``, which compares every port with pins.
    * - B3
      - A unit narrower than 0.44 um drew an n-well under its minimum width
        of 0.84 um.
      - medium
      - The well grows to its minimum width around a narrow diffusion.
-     - tcltest unit-pfet_01v8-drc-at-minimum, unit-nfet_01v8-drc-at-minimum
-       and cell-drc-narrow-cascode.
+     - Sign-off run: drc of ``unit_pfet_min``, ``unit_nfet_min`` (0.42 /
+       0.15, two fingers and dummies) and ``ucell_narrow``, in the kit's
+       KLayout deck and Magic's full rules.
    * - B4
      - The settle bench takes the on-current from the end of the on phase,
        so a tail still rising there lowered the target and a slow edge was

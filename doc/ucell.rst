@@ -11,8 +11,17 @@ between the supply and an output held at 0.9 V. ``ubias`` supplies ``vbias``
 and ``vcasc`` from one 10 uA reference current.
 
 The cell is drawn by ``haa::cell -src {w 3 l 6} -casc {w 4 l 0.5 nf 2} -sw {w
-2 l 0.15}`` (layout/ucell.tcl). Its schematic netlist, cells/ucell.spice, is
-written by the same command from its parameters.
+2 l 0.15}`` (layout/ucell.tcl), with the sizes kept in layout/sizes.tcl,
+which the replica in ``ubias`` reads as well. Its schematic netlist,
+cells/ucell.spice, is written by the same command from its parameters. A
+test compares the replica lines of cells/ubias.spice with the source and
+cascode lines of cells/ucell.spice.
+
+Three variant cells hold the primitives at their size limits and are signed
+off beside the real ones: ``unit_pfet_min`` and ``unit_nfet_min`` (0.42 /
+0.15, two fingers with a dummy at each end) and ``ucell_narrow`` (cascode of
+2 x 0.42 / 0.15, which hangs the switch pair below the cascode's source
+bar).
 
 Ports
 -----

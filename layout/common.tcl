@@ -1,6 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root tcl]
 package require haarow
+source [file join $root layout sizes.tcl]
 set haa::netdir [file join $root build cells]
 set gdsdir [file join $root build gds]
 file mkdir [file join $root build mag]

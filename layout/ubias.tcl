@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] common.tcl]
 
 # replica of the cell's source and cascode, vcasc from a long diode, NMOS mirror
-set src {w 3 l 6 nf 1 dummy 0}
-set casc {w 4 l 0.5 nf 2 dummy 1}
+set src $sizes(src)
+set casc $sizes(casc)
 set weak {w 1 l 5 nf 1 dummy 0}
 set mirror {w 8 l 4 dummy 0}
 set fingers {ref 4 vbias 4 vcasc 1}
@@ -128,7 +128,9 @@ save ubias
 set model sky130_fd_pr__pfet_01v8
 set lines {}
 for {set i 1} {$i <= 4} {incr i} {
-    lappend lines [haa::fetline Mr$i ar vbias vdd vdd $model [dict get $src w] [dict get $src l]]
+    for {set f 1} {$f <= [dict get $src nf]} {incr f} {
+        lappend lines [haa::fetline Mr${i}_$f ar vbias vdd vdd $model [dict get $src w] [dict get $src l]]
+    }
 }
 for {set f 1} {$f <= [dict get $casc nf]} {incr f} {
     lappend lines [haa::fetline Mrc$f vbias vcasc ar ar $model [dict get $casc w] [dict get $casc l]]

@@ -131,53 +131,3 @@ test unit-redraw {drawing a cell again replaces it, also when an earlier run sav
     set drawn [expr {[lindex [box values] 2] - [lindex [box values] 0]}]
     list [expr {$wide > 3}] [expr {abs($drawn * 0.005 - [haa::boxwidth [dict get $haa::pins(redrawn) bbox]]) < 0.01}]
 } -result {1 1}
-
-# The port labels that share a net with LABEL in a flat copy of CELL.
-proc joined {cell label} {
-    load $cell
-    select top cell
-    flatten ${cell}_flat
-    load ${cell}_flat
-    select top cell
-    goto $label
-    select net
-    set found [lsort -unique [lmap item [lindex [what -list] 1] {
-        set name [lindex $item 0]
-        if {[string first . $name] >= 0} continue
-        set name
-    }]]
-    cellname delete ${cell}_flat
-    return $found
-}
-
-foreach casc {{w 0.42 l 0.15 nf 2} {w 4 l 0.5 nf 2}} {
-    test cell-ports-apart-[dict get $casc w] "every port of the cell is a net of its own, cascode $casc" -body {
-        haa::cell -src {w 3 l 6} -casc $casc -sw {w 2 l 0.15} -name apart
-        lmap port {vdd vbias vcasc d db outp outn} {joined apart $port}
-    } -result {vdd vbias vcasc d db outp outn}
-}
-
-# Errors of Magic's DRC in CELL, as a list of rule texts.
-proc drc_errors {cell} {
-    load $cell
-    select top cell
-    drc check
-    drc catchup
-    set found {}
-    foreach {why boxes} [drc listall why] {
-        lappend found $why
-    }
-    return $found
-}
-
-foreach device {pfet_01v8 nfet_01v8} {
-    test unit-$device-drc-at-minimum {a unit at the kit's minimum sizes is clean in Magic's DRC} -body {
-        haa::unit $device -w 0.42 -l 0.15 -nf 2 -dummy 1 -name drc_$device
-        drc_errors drc_$device
-    } -result {}
-}
-
-test cell-drc-narrow-cascode {the cell with the narrowest cascode is clean in Magic's DRC} -body {
-    haa::cell -src {w 3 l 6} -casc {w 0.42 l 0.15 nf 2} -sw {w 2 l 0.15} -name drc_cell
-    drc_errors drc_cell
-} -result {}
