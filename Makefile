@@ -25,6 +25,7 @@ layout: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl layout/sizes.tcl $(wildcard tcl/haarow/*.tcl) | kit
 	@mkdir -p build/log
+	@rm -f $@
 	$(MAGIC) $< > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
 	@test -f $@ || { echo "$< wrote no $@"; tail -20 build/log/$*.log; exit 1; }
 

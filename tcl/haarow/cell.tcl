@@ -56,13 +56,12 @@ proc haa::cell {args} {
     set hy [expr {$bottom - [lindex [dict get $h bbox] 1]}]
     set p [place ${name}_head $hx $hy]
 
-    # rails
-    set ay1 [expr {[lindex [dict get $p a] 1] + 0.1}]
-    rect m2 [lindex $arail 0] $ay1 [lindex $arail 2] $top
+    # rails, the drain rail reaching the head's node a bar
+    lassign [centre [dict get $p a]] ax ay
+    rect m2 [lindex $arail 0] [expr {$ay - 0.16}] [lindex $arail 2] $top
     rect m2 [lindex $brail 0] [lindex $gfirst 1] [lindex $brail 2] $top
-    lassign [dict get $p a] ax1 - ax2 -
-    rect m2 [lindex $arail 0] $ay1 [expr {($ax1 + $ax2) / 2.0 + 0.16}] [expr {$ay1 + 0.32}]
-    via1 [snapped [expr {($ax1 + $ax2) / 2.0}]] [expr {$ay1 + 0.16}]
+    rect m2 [lindex $arail 0] [expr {$ay - 0.16}] [expr {$ax + 0.16}] [expr {$ay + 0.16}]
+    via1 $ax $ay
 
     # ports
     pin vdd m1 {*}[dict get $column vdd] 1
@@ -109,53 +108,60 @@ proc haa::checksize {command option device values} {
     count $command "$option dummy" [dict get $values dummy] 0
 }
 
-# Cascode and switch pair, each in its own well. The switches are flipped so
-# that their sources meet the cascode drain on one strap (node c).
+# Cascode with the switch pair stacked on top, each in its own well. The
+# switch sources sit on the cascode drain bar (node c), so the head is as
+# narrow as the pair and a row of heads matches the source array.
 proc haa::head {name casc sw} {
     variable pins
     fresh $name
     set c [place $casc 0 0]
     set cbox [dict get $c d]
     set s $pins($sw)
-    set sy [expr {[lindex $cbox 3] + [lindex [dict get $s s] 1]}]
+    set sy [expr {[lindex $cbox 1] - [lindex [dict get $s s] 1]}]
+
+    # the node c strap must clear the cascode's own tap strip, which is node a
+    set clear [expr {[lindex [dict get $c b] 2] + 0.3}]
+    set x1 [expr {max(0.0, $clear - [lindex [dict get $s b] 0])}]
     set swidth [expr {[lindex [dict get $s g] 2] - [lindex [dict get $s b] 0]}]
-    set x1 [expr {[lindex [dict get $c g] 2] + 1.27 + 1.1 - [lindex [dict get $s b] 0]}]
-    set x2 [expr {$x1 + $swidth + 0.7}]
-    set p [place $sw $x1 $sy v]
-    set n [place $sw $x2 $sy v]
+    set x2 [snapped [expr {$x1 + $swidth + 0.4}]]
+    set p [place $sw $x1 $sy]
+    set n [place $sw $x2 $sy]
 
     # one well for the pair
-    rect nwell [expr {[lindex [dict get $p b] 0] - 0.3}] [expr {$sy - [lindex [dict get $s d] 3] + 0.5}] \
-        [expr {[lindex [dict get $n g] 0] - 0.1}] [expr {$sy + 0.2}]
+    rect nwell [expr {[lindex [dict get $p bbox] 0]}] [expr {$sy - 0.2}] \
+        [expr {[lindex [dict get $n bbox] 2]}] [expr {$sy + [lindex [dict get $s d] 1] - 0.68}]
 
     # node c strap, and the cascode's source tied to its well
-    rect m1 [lindex $cbox 0] [lindex $cbox 1] [lindex [dict get $n s] 2] [lindex $cbox 3]
-    rect m1 [lindex [dict get $p b] 0] [lindex $cbox 1] [lindex [dict get $n b] 2] [lindex $cbox 3]
+    set strapx1 [expr {min([lindex $cbox 0], [lindex [dict get $p b] 0])}]
+    set strapx2 [expr {max([lindex [dict get $n s] 2], [lindex [dict get $n b] 2])}]
+    rect m1 $strapx1 [lindex $cbox 1] $strapx2 [lindex $cbox 3]
     lassign [dict get $c b] bx1 by1 bx2 by2
     lassign [dict get $c s] sx1 sy1 sx2 sy2
     rect m1 $bx1 $sy1 $sx2 $sy2
 
-    # pins at the bottom edge: outputs and drives on m1, vcasc on m2 at the top;
-    # the switches hang from the node c strap, so a narrow cascode leaves them
-    # lower than its own source bar
-    set floor [expr {min($sy1, [lindex [dict get $p bbox] 1], [lindex [dict get $n bbox] 1]) - 0.6}]
+    # outputs and drives on m1 at the top edge
+    set ceiling [expr {max([lindex [dict get $p bbox] 3], [lindex [dict get $n bbox] 3]) + 0.6}]
     set ports {}
     foreach {unit out drive} [list $p outp d $n outn db] {
-        lassign [dict get $unit d] x1 y1 x2 y2
-        rect m1 $x1 $floor $x2 $y2
-        dict set ports $out [list $x1 $floor $x2 [expr {$floor + 0.4}]]
-        lassign [dict get $unit g] x1 y1 x2 y2
-        rect m1 $x1 $floor $x2 $y2
-        dict set ports $drive [list $x1 $floor $x2 [expr {$floor + 0.4}]]
+        lassign [dict get $unit d] ux1 uy1 ux2 uy2
+        rect m1 $ux1 $uy1 $ux2 $ceiling
+        dict set ports $out [list $ux1 [expr {$ceiling - 0.4}] $ux2 $ceiling]
+        lassign [dict get $unit g] ux1 uy1 ux2 uy2
+        rect m1 $ux1 $uy1 $ux2 $ceiling
+        dict set ports $drive [list $ux1 [expr {$ceiling - 0.4}] $ux2 $ceiling]
     }
+
+    # vcasc on m2 down the right of the cascode to the bottom edge
+    set floor [expr {$sy1 - 0.6}]
     lassign [dict get $c g] gx1 gy1 gx2 gy2
-    set ceiling [expr {[lindex $cbox 3] + 0.6}]
-    set vx [expr {($gx1 + $gx2) / 2.0}]
-    via1 [snapped $vx] [snapped [expr {($gy1 + $gy2) / 2.0}]]
-    rect m2 [snapped [expr {$vx - 0.16}]] [snapped [expr {($gy1 + $gy2) / 2.0 - 0.16}]] [snapped [expr {$vx + 0.16}]] $ceiling
-    dict set ports vcasc [list [snapped [expr {$vx - 0.16}]] [expr {$ceiling - 0.4}] [snapped [expr {$vx + 0.16}]] $ceiling]
-    dict set ports a [list $bx1 $by1 $bx2 $by2]
-    dict set ports bbox [list [expr {$bx1 - 0.3}] $floor [lindex [dict get $n g] 2] $ceiling]
+    set vx [snapped [expr {($gx1 + $gx2) / 2.0}]]
+    set vy [snapped [expr {($gy1 + $gy2) / 2.0}]]
+    via1 $vx $vy
+    rect m2 [expr {$vx - 0.16}] $floor [expr {$vx + 0.16}] [expr {$vy + 0.16}]
+    dict set ports vcasc [list [expr {$vx - 0.16}] $floor [expr {$vx + 0.16}] [expr {$floor + 0.4}]]
+    dict set ports a [list $bx1 $sy1 $sx2 $sy2]
+    set right [expr {max([lindex [dict get $n bbox] 2], $vx + 0.16)}]
+    dict set ports bbox [list [expr {$bx1 - 0.3}] $floor $right $ceiling]
     foreach port {a vcasc d db outp outn} layer {m1 m2 m1 m1 m1 m1} {
         pin $port $layer {*}[dict get $ports $port]
     }
