@@ -131,3 +131,76 @@ test unit-redraw {drawing a cell again replaces it, also when an earlier run sav
     set drawn [expr {[lindex [box values] 2] - [lindex [box values] 0]}]
     list [expr {$wide > 3}] [expr {abs($drawn * 0.005 - [haa::boxwidth [dict get $haa::pins(redrawn) bbox]]) < 0.01}]
 } -result {1 1}
+
+# haa::ring
+
+set around {0 0 10 10}
+
+test ring-unknown-type {a type that is not a tap ring stops and names it} -body {
+    refused {haa::ring -type pwell -around $around -name bad_ring}
+} -match glob -result {*-type "pwell" is not a tap ring type*}
+
+test ring-missing-box {a ring without its box stops} -body {
+    refused {haa::ring -type ntap -name bad_ring}
+} -match glob -result {*option "-around" is required*}
+
+test ring-three-numbers {a box of three numbers stops and names it} -body {
+    refused {haa::ring -type ntap -around {0 0 10} -name bad_ring}
+} -match glob -result {*-around "0 0 10" is not a box of four numbers*}
+
+test ring-not-a-number {a box corner that is not a number stops and names it} -body {
+    refused {haa::ring -type ptap -around {0 0 ten 10} -name bad_ring}
+} -match glob -result {*-around "ten" is not a number*}
+
+foreach box {{0 0 0 10} {0 10 10 5}} {
+    test ring-empty-[join $box _] {a box with x2 <= x1 or y2 <= y1 stops} -body {
+        refused [list haa::ring -type ntap -around $box -name bad_ring]
+    } -match glob -result "*-around \"$box\" is empty*"
+}
+
+test ring-narrow {a tap just under the legal width stops} -body {
+    refused {haa::ring -type ptap -around $around -width 0.405 -name bad_ring}
+} -match glob -result {*-width 0.405 is under the legal minimum 0.41*}
+
+test ring-unknown-option {an unknown option stops and names it} -body {
+    refused {haa::ring -type ntap -around $around -gap 1 -name bad_ring}
+} -match glob -result {*unknown option "-gap"*}
+
+test ring-missing-value {an option without its value stops and names it} -body {
+    refused {haa::ring -type ntap -around $around -space}
+} -match glob -result {*option "-space" has no value*}
+
+proc inside {inner outer} {
+    lassign $inner a b c d
+    lassign $outer e f g h
+    expr {$e <= $a + 1e-9 && $f <= $b + 1e-9 && $g >= $c - 1e-9 && $h >= $d - 1e-9}
+}
+
+foreach type {ntap ptap} {
+    test ring-$type-encloses {the ring keeps its space from the box and draws nothing inside} -body {
+        set ring [haa::ring -type $type -around {1 2 11 7.002} -space 0.5 -name box_$type]
+        select top cell
+        set drawn [lmap value [box values] {expr {$value * $haa::grid}}]
+        box values {*}[haa::corners {*}[dict get $ring inner]]
+        select area
+        list [inside {0.5 1.5 11.5 7.502} [dict get $ring inner]] [inside [dict get $ring inner] $drawn] \
+            [inside $drawn [dict get $ring outer]] [llength [lindex [what -list] 0]]
+    } -result {1 1 1 0}
+
+    # signoff's lvs takes no cell without devices, so this stands in for it
+    test ring-$type-one-net {the whole ring is the one port net} -body {
+        haa::ring -type $type -around $around -name net_$type
+        select top cell
+        extract all
+        set in [open net_$type.ext]
+        set nodes [regexp -all -inline -line {^(?:node|substrate) "[^"]*"} [read $in]]
+        close $in
+        set in [open [file join $netdir net_$type.spice]]
+        set netlist [lrange [split [string trim [read $in]] \n] 1 end]
+        close $in
+        list $nodes $netlist
+    } -result [dict get {
+        ntap {{{node "vdd"} {substrate "VSUBS"}} {{.subckt net_ntap vdd} {.ends net_ntap}}}
+        ptap {{{substrate "vss"}} {{.subckt net_ptap vss} {.ends net_ptap}}}
+    } $type]
+}

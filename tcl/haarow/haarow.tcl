@@ -226,3 +226,4 @@ proc haa::savecell {cell gdsdir} {
 
 source [file join $haa::dir unit.tcl]
 source [file join $haa::dir cell.tcl]
+source [file join $haa::dir ring.tcl]

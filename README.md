@@ -4,8 +4,9 @@ haarow is a Tcl package of Magic layout primitives for matched current-cell
 arrays on sky130A, and the blocks drawn with it. The first block is `dac16`,
 the 16-cell cascoded PMOS current-cell array (10 uA a cell, 160 uA full scale)
 of a 17-level second-order sigma-delta DAC. This release holds the unit cell
-`ucell`, its bias cell `ubias` and the unit transistors `unit_pfet` and
-`unit_nfet`; the array itself is not drawn yet.
+`ucell`, its bias cell `ubias`, the unit transistors `unit_pfet` and
+`unit_nfet` and the tap rings `ring_ntap` and `ring_ptap`; the array itself is
+not drawn yet.
 
 ## Set-up
 
@@ -48,7 +49,7 @@ stops with a message; the chip machines of this project have Magic 8.3.629.
 
 | Folder | Contents |
 |---|---|
-| tcl/haarow/ | the package: `haa::unit`, `haa::cell` and their helpers |
+| tcl/haarow/ | the package: `haa::unit`, `haa::cell`, `haa::ring` and their helpers |
 | layout/ | one script a cell, drawn with the package |
 | cells/ | schematic netlists written by the primitives (generated, compared with each build) |
 | benches/ | ngspice decks run by signoff |
@@ -63,6 +64,7 @@ lappend auto_path tcl
 package require haarow
 haa::unit pfet_01v8 -w 2 -l 0.15 -nf 2 -dummy 1 -name unit_pfet
 haa::cell -src {w 3 l 6} -casc {w 4 l 0.5 nf 2} -sw {w 2 l 0.15} -name ucell
+haa::ring -type ntap -around {0 0 10 10} -name ring_ntap
 ```
 
 The package runs in `magic -dnull -noconsole` started with the kit's
@@ -71,3 +73,10 @@ the cell's netlist from its parameters into `haa::netdir`, so that LVS
 compares two independent views. A device that is not a kit device, a size
 under the kit's minimum, an unknown option or a missing value stops with an
 error that names it, before anything is drawn or written.
+
+`haa::ring` draws a closed ntap or ptap ring outside a box, every layer at
+least `-space` from it, and returns its outer and inner boxes and its four met1
+bands. The tap is 0.48 um wide by default and at least 0.41 um. Without
+`-name` the ring is painted into the edit cell and joins whatever it overlaps
+there, so a met1 wire that crosses it is shorted to the ring, and a ptap ring
+over an n-well is a DRC error.
