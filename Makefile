@@ -2,7 +2,7 @@ PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG = signoff/dac16.toml
-CELLS = unit_pfet unit_nfet ucell ubias unit_pfet_min unit_nfet_min ucell_narrow
+CELLS = unit_pfet unit_nfet ucell ubias unit_pfet_min unit_nfet_min ucell_narrow route_pair
 CORNER ?= tt
 N ?= 40
 

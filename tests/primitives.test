@@ -131,3 +131,66 @@ test unit-redraw {drawing a cell again replaces it, also when an earlier run sav
     set drawn [expr {[lindex [box values] 2] - [lindex [box values] 0]}]
     list [expr {$wide > 3}] [expr {abs($drawn * 0.005 - [haa::boxwidth [dict get $haa::pins(redrawn) bbox]]) < 0.01}]
 } -result {1 1}
+
+# haa::route
+
+foreach {case arguments message} {
+    empty-bus {-bus {} -shield vss -from {0 0} -length 20} {-bus names no net}
+    shield-on-bus {-bus {outp vss} -shield vss -from {0 0} -length 20} {shield "vss" is also a bus net}
+    no-from {-bus {outp outn} -shield vss -length 20} {option "-from" is required}
+    no-length {-bus {outp outn} -shield vss -from {0 0}} {option "-length" is required}
+    from-one-number {-bus {outp outn} -shield vss -from 0 -length 20} {-from "0" is not two numbers}
+    from-not-numbers {-bus {outp outn} -shield vss -from {0 up} -length 20} {-from "0 up" is not two numbers}
+    length-zero {-bus {outp outn} -shield vss -from {0 0} -length 0} {-length 0 must be positive}
+    length-negative {-bus {outp outn} -shield vss -from {0 0} -length -5} {-length -5 must be positive}
+    dir {-bus {outp outn} -shield vss -from {0 0} -length 20 -dir d} {-dir "d" is not h or v}
+    layer-nokit {-bus {outp outn} -shield vss -from {0 0} -length 20 -layer nokit} {-layer "nokit" is not a metal*}
+    layer-m9 {-bus {outp outn} -shield vss -from {0 0} -length 20 -layer m9} {-layer "m9" is not a metal*}
+    width {-bus {outp outn} -shield vss -from {0 0} -length 20 -width 0.295} {-width 0.295 is under the m3 minimum width 0.3 (met3.1)}
+    width-m2 {-bus {outp outn} -shield vss -from {0 0} -length 20 -layer m2 -width 0.135} {-width 0.135 is under the m2 minimum width 0.14 (met2.1)}
+    space {-bus {outp outn} -shield vss -from {0 0} -length 20 -space 0.295} {-space 0.295 is under the m3 minimum spacing 0.3 (met3.2)}
+    unknown-option {-bus {outp outn} -shield vss -from {0 0} -length 20 -pitch 0.6} {unknown option "-pitch"}
+    missing-value {-bus {outp outn} -shield vss -from {0 0} -length 20 -width} {option "-width" has no value}
+} {
+    test route-$case "a bad bus stops, names the fault and draws nothing ($case)" -body {
+        refused [list haa::route -name bad_route {*}$arguments]
+    } -match glob -result "haa::route: $message*"
+}
+
+foreach {dir tracks} {
+    h {{s {1 2 11 2.3}} {a {1 2.7 11 3}} {b {1 3.4 11 3.7}} {c {1 4.1 11 4.4}} {s {1 4.8 11 5.1}}}
+    v {{s {1 2 1.3 12}} {a {1.7 2 2 12}} {b {2.4 2 2.7 12}} {c {3.1 2 3.4 12}} {s {3.8 2 4.1 12}}}
+} {
+    test route-tracks-$dir {three nets give five tracks in order at the asked spacing} -body {
+        dict get [haa::route -bus {a b c} -shield s -from {1 2} -length 10 -space 0.4 -dir $dir -name bus_$dir] tracks
+    } -result $tracks
+}
+
+# Signoff's lvs takes no cell without devices, so the ports of an extracted
+# bus are held to its netlist here (pending row dac16:lvs:route_pair).
+proc extracted {cell} {
+    global netdir
+    load $cell
+    select top cell
+    extract all
+    set in [open $cell.ext]
+    set text [read $in]
+    close $in
+    set in [open [file join $netdir $cell.spice]]
+    regexp -line {^\.subckt \S+ (.*)$} [read $in] -> ports
+    close $in
+    set found {}
+    foreach kind {port node} {
+        dict set found $kind [lsort [lmap {- name} [regexp -all -line -inline "^$kind \"(\[^\"\]+)\"" $text] {set name}]]
+    }
+    return [list [lsort $ports] [dict get $found port] [dict get $found node]]
+}
+
+foreach layer {m2 m3 m4} {
+    foreach dir {h v} {
+        test route-ports-$layer-$dir {the extracted bus has the netlist's ports, each a net of its own, and no other net} -body {
+            haa::route -bus {outp outn} -shield vss -from {0 0} -length 20 -layer $layer -dir $dir -name pair_${layer}_$dir
+            extracted pair_${layer}_$dir
+        } -result {{outn outp vss} {outn outp vss} {outn outp vss}}
+    }
+}

@@ -164,6 +164,13 @@ proc haa::via2 {x y} {
     rect m3c [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# A via3 with its met3 and met4 pads, centred on (X, Y).
+proc haa::via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 # met3 from a met1 point at X1 to a met2 rail at X2, level at Y
 proc haa::jump {x1 x2 y} {
     via1 $x1 $y
@@ -226,3 +233,4 @@ proc haa::savecell {cell gdsdir} {
 
 source [file join $haa::dir unit.tcl]
 source [file join $haa::dir cell.tcl]
+source [file join $haa::dir route.tcl]

@@ -4,8 +4,9 @@ haarow is a Tcl package of Magic layout primitives for matched current-cell
 arrays on sky130A, and the blocks drawn with it. The first block is `dac16`,
 the 16-cell cascoded PMOS current-cell array (10 uA a cell, 160 uA full scale)
 of a 17-level second-order sigma-delta DAC. This release holds the unit cell
-`ucell`, its bias cell `ubias` and the unit transistors `unit_pfet` and
-`unit_nfet`; the array itself is not drawn yet.
+`ucell`, its bias cell `ubias`, the unit transistors `unit_pfet` and
+`unit_nfet` and the shielded output pair `route_pair`; the array itself is
+not drawn yet.
 
 ## Set-up
 
@@ -48,7 +49,7 @@ stops with a message; the chip machines of this project have Magic 8.3.629.
 
 | Folder | Contents |
 |---|---|
-| tcl/haarow/ | the package: `haa::unit`, `haa::cell` and their helpers |
+| tcl/haarow/ | the package: `haa::unit`, `haa::cell`, `haa::route` and their helpers |
 | layout/ | one script a cell, drawn with the package |
 | cells/ | schematic netlists written by the primitives (generated, compared with each build) |
 | benches/ | ngspice decks run by signoff |
@@ -63,6 +64,7 @@ lappend auto_path tcl
 package require haarow
 haa::unit pfet_01v8 -w 2 -l 0.15 -nf 2 -dummy 1 -name unit_pfet
 haa::cell -src {w 3 l 6} -casc {w 4 l 0.5 nf 2} -sw {w 2 l 0.15} -name ucell
+haa::route -bus {outp outn} -shield vss -from {0 0} -length 20 -name route_pair
 ```
 
 The package runs in `magic -dnull -noconsole` started with the kit's
