@@ -1,3 +1,4 @@
 source [file join [file dirname [info script]] common.tcl]
-haa::ring -type ntap -around {0 0 10 10} -name ring_ntap
+source [file join $root layout ringcell.tcl]
+ringcell ring_ntap ntap pfet_01v8 vdd
 finish ring_ntap

@@ -1,3 +1,4 @@
 source [file join [file dirname [info script]] common.tcl]
-haa::ring -type ptap -around {0 0 10 10} -name ring_ptap
+source [file join $root layout ringcell.tcl]
+ringcell ring_ptap ptap nfet_01v8 vss
 finish ring_ptap

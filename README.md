@@ -5,7 +5,8 @@ arrays on sky130A, and the blocks drawn with it. The first block is `dac16`,
 the 16-cell cascoded PMOS current-cell array (10 uA a cell, 160 uA full scale)
 of a 17-level second-order sigma-delta DAC. This release holds the unit cell
 `ucell`, its bias cell `ubias`, the unit transistors `unit_pfet` and
-`unit_nfet` and the tap rings `ring_ntap` and `ring_ptap`; the array itself is
+`unit_nfet` and the tap rings `ring_ntap` and `ring_ptap`, the shielded output pair
+`route_pair`; the array itself is
 not drawn yet.
 
 ## Set-up
@@ -49,7 +50,7 @@ stops with a message; the chip machines of this project have Magic 8.3.629.
 
 | Folder | Contents |
 |---|---|
-| tcl/haarow/ | the package: `haa::unit`, `haa::cell`, `haa::ring` and their helpers |
+| tcl/haarow/ | the package: `haa::unit`, `haa::cell`, `haa::ring`, `haa::route` and their helpers |
 | layout/ | one script a cell, drawn with the package |
 | cells/ | schematic netlists written by the primitives (generated, compared with each build) |
 | benches/ | ngspice decks run by signoff |
@@ -65,6 +66,7 @@ package require haarow
 haa::unit pfet_01v8 -w 2 -l 0.15 -nf 2 -dummy 1 -name unit_pfet
 haa::cell -src {w 3 l 6} -casc {w 4 l 0.5 nf 2} -sw {w 2 l 0.15} -name ucell
 haa::ring -type ntap -around {0 0 10 10} -name ring_ntap
+haa::route -bus {outp outn} -shield vss -from {0 0} -length 20 -name route_pair
 ```
 
 The package runs in `magic -dnull -noconsole` started with the kit's
