@@ -2,7 +2,7 @@ PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG = signoff/dac16.toml
-CELLS = unit_pfet unit_nfet ucell ubias unit_pfet_min unit_nfet_min ucell_narrow ring_ntap ring_ptap route_pair
+CELLS = unit_pfet unit_nfet ucell ubias unit_pfet_min unit_nfet_min ucell_narrow ring_ntap ring_ptap route_pair dac16
 CORNER ?= tt
 N ?= 40
 
@@ -40,7 +40,7 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	@test -f $@ || { echo "no LEF written for $*"; exit 1; }
 
 views: layout
-	cp build/cells/*.spice cells/
+	cp build/cells/*.spice build/cells/*.placement cells/
 
 test: unit-tests
 	signoff run $(CONFIG)

@@ -316,14 +316,14 @@ proc haa::array {args} {
     set column [expr {$count - 1}]
     set tx [snapped [expr {$column * $pitchx - $ux1 + $channel + [dict get $slot $column,vcasc] * $vpitch}]]
     set feed [expr {$arline - $hpitch}]
-    rect m2 [expr {$tx - 0.16}] $feed [expr {$tx + 0.16}] $vcascy
+    rect m2 [expr {$tx - 0.16}] [expr {$feed - 0.225}] [expr {$tx + 0.16}] $vcascy
     via2 $tx $vcascy
     lappend xs $tx
     rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$vcascy - 0.15}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$vcascy + 0.15}]
 
     # result
-    dict set result vcasc [list [expr {$tx - 0.16}] $feed [expr {$tx + 0.16}] [expr {$feed + 0.4}]]
+    dict set result vcasc [list [expr {$tx - 0.16}] [expr {$feed - 0.225}] [expr {$tx + 0.16}] [expr {$feed + 0.225}]]
     dict set result rails $rails
     dict set result grid [list 0 0 [expr {$width - $pitchx + $ux2 - $ux1}] $height]
     set top [expr {$hy + $hy2}]
