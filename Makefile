@@ -2,7 +2,7 @@ PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG = signoff/dac16.toml
-CELLS = unit_pfet unit_nfet ucell ubias unit_pfet_min unit_nfet_min ucell_narrow ring_ntap ring_ptap route_pair dac16
+CELLS = unit_pfet unit_nfet ucell ubias unit_pfet_min unit_nfet_min ucell_narrow ring_ntap ring_ptap route_pair dac16 dac16_linear
 CORNER ?= tt
 N ?= 40
 
@@ -28,6 +28,8 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/sizes.tcl layout/ringcell
 	@rm -f $@
 	$(MAGIC) $< > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
 	@test -f $@ || { echo "$< wrote no $@"; tail -20 build/log/$*.log; exit 1; }
+
+build/gds/dac16_linear.gds: layout/dac16.tcl
 
 extracted: layout
 	signoff extract $(CONFIG) $(CELLS)

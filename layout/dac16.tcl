@@ -1,20 +1,26 @@
 source [file join [file dirname [info script]] common.tcl]
 
+# dac16_linear sets these before it reads this script
+if {![info exists name]} {
+    set name dac16
+    set place quadquad
+}
+
 haa::parts {
     haa::cell -src $sizes(src) -casc $sizes(casc) -sw $sizes(sw) -name ucell
-    haa::bias -casc $sizes(casc) -weak $sizes(weak) -mirror $sizes(mirror) -fingers $sizes(fingers) -name dac16_bias
+    haa::bias -casc $sizes(casc) -weak $sizes(weak) -mirror $sizes(mirror) -fingers $sizes(fingers) -name ${name}_bias
 }
 set n 16
-set array [haa::array -cell ucell -n $n -place quadquad -dummies 1 -name dac16]
+set array [haa::array -cell ucell -n $n -place $place -dummies 1 -name $name]
 lassign [dict get $array grid] gx1 gy1 gx2 gy2
 lassign [dict get $array heads] hx1 hy1 hx2 hy2
 lassign [dict get $array pitch] pitchx pitchy
 
 # bias under the grid, its rails and vdd strap in the site zone of column 1
-set core $haa::pins(dac16_bias)
+set core $haa::pins(${name}_bias)
 set bx [expr {$pitchx + 0.8}]
 set by [haa::snapped [expr {[lindex [dict get $array vcasc] 1] - 0.6 - [lindex [dict get $core bbox] 3]}]]
-set bias [haa::place dac16_bias $bx $by]
+set bias [haa::place ${name}_bias $bx $by]
 
 # ntap ring around the grid and the heads, clear of the heads' wells
 set inner [list $hx1 [expr {$gy1 - 0.7}] $hx2 $hy2]
@@ -109,7 +115,7 @@ foreach net {outp outn} position {1 2} {
     lassign [lindex $tracks $position 1] x1 y1 x2 y2
     haa::pin $net m3 [expr {$x2 - 0.4}] $y1 $x2 $y2 [incr index]
 }
-save dac16
+save $name
 
 # netlist
 set ports [list vdd vss iref]
@@ -123,5 +129,5 @@ set lines [list "Xbias vdd vss iref vbias vcasc ubias"]
 for {set i 1} {$i <= $n} {incr i} {
     lappend lines "X$i vdd vbias vcasc d$i db$i outp outn ucell"
 }
-haa::writenetlist dac16 "layout/dac16.tcl" $ports $lines
-finish dac16
+haa::writenetlist $name "layout/$name.tcl" $ports $lines
+finish $name
