@@ -6,14 +6,15 @@ CELLS = unit_pfet unit_nfet ucell ubias unit_pfet_min unit_nfet_min ucell_narrow
 CORNER ?= tt
 N ?= 40
 
-.PHONY: dac16 layout extracted lef views test unit-tests sim mc help kit clean
+.PHONY: dac16 layout extracted lef views test unit-tests sim mc picture help kit clean
 
 help:
 	@echo "make dac16           GDS, schematic netlists, extracted SPICE and LEF of every cell, under build/"
 	@echo "make test            unit tests, then signoff run $(CONFIG)"
 	@echo "make sim CORNER=ss   every bench at one corner on the extracted netlists"
 	@echo "make mc N=40         the Monte Carlo bench with N fixed-seed samples"
-	@echo "make views           copy freshly written netlists and LEF into cells/ and lef/"
+	@echo "make views           copy freshly written netlists and placement tables into cells/"
+	@echo "make picture         draw doc/dac16.png from the GDS"
 
 dac16: layout extracted lef
 
@@ -40,6 +41,9 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	@mkdir -p build/lef build/log
 	CELL=$* $(MAGIC) layout/lef.tcl > build/log/$*.lef.log 2>&1 || { tail -20 build/log/$*.lef.log; exit 1; }
 	@test -f $@ || { echo "no LEF written for $*"; exit 1; }
+
+picture: build/gds/dac16.gds
+	CELL=dac16 PDK=$(PDK) klayout -zz -r doc/picture.py
 
 views: layout
 	cp build/cells/*.spice build/cells/*.placement cells/

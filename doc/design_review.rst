@@ -28,11 +28,14 @@ Findings
      - Whole cells on a 4 x 4 grid leave a gradient INL of 0.019 to 0.041
        LSB at ff, -40 C, over the 0.02 LSB row, whatever the order.
      - high
-     - Each cell source is four quarters, and the array places them on
-       point-symmetric sites (``-place quadquad``). ``haa::cell`` draws the
-       source as four quarters already.
-     - Planned in a later issue: inl_steps and inl_sum in four directions,
-       and the linear_placement fault.
+     - Each cell source is four quarters, and ``haa::array -place
+       quadquad`` puts them on point-symmetric sites, one in each quadrant.
+       ``-place linear`` puts them together as a 2 x 2 block
+       (``dac16_linear``).
+     - tcltest placement-point-symmetric and placement-linear; sign-off run:
+       drc and lvs of ``dac16`` and ``dac16_linear``. Planned in a later
+       issue: inl_steps and inl_sum in four directions, and the
+       linear_placement fault.
    * - 2
      - cascode_l_cut cannot fail rout_ac, because the long source alone keeps
        the cell far above 5 MOhm, and a source short enough to fall under it
@@ -54,8 +57,8 @@ Findings
      - medium
      - ``dac16`` is extracted with "rc", and the placement check compares
        every quarter with the table.
-     - Planned in a later issue: the inl rows on the "rc" netlist and the
-       ring and placement check.
+     - Sign-off run: pex of ``dac16`` with 4185 wire resistors. Planned in a
+       later issue: the inl rows on the "rc" netlist.
    * - 5
      - The behavioural loop drops a cell with pointers modulo 17, sums
        pointers in DWA and clips at OSR 8.
@@ -74,10 +77,11 @@ Findings
      - A replica beside the grid moves every cell's overdrive under a
        gradient.
      - low
-     - The replica quarters of ``ubias`` go on point-symmetric sites of the
-       dummy ring. ``ubias`` already draws its replica as four quarters of
-       the cell's size.
-     - Planned in a later issue: the inl rows with the replica classified.
+     - The replica quarters of the bias sit on four point-symmetric sites
+       of the dummy ring of ``dac16`` (rows and columns 0, 4; 9, 5; 5, 0;
+       4, 9), and the rest of the bias sits under the grid.
+     - tcltest placement-replicas; sign-off run: lvs of ``dac16``. Planned
+       in a later issue: the inl rows with the replica classified.
    * - 8
      - The 200 fF of the settling row stands across an ideal source and
        does not change the figure.
@@ -85,8 +89,8 @@ Findings
      - The row is kept as specified. The settle bench also prints
        t_settle_rvg_ns with the virtual ground behind 1 kOhm, which gates
        nothing.
-     - Sign-off run: t_settle_ns at most 0.638 ns (ss, -40 C);
-       t_settle_rvg_ns at most 1.091 ns (ff, 85 C).
+     - Sign-off run: t_settle_ns at most 0.633 ns (ss, -40 C);
+       t_settle_rvg_ns at most 1.060 ns (ff, 85 C).
 
 The review also found the following holding, and the sign-off run confirms
 those that concern the cells built so far. Both methods of output
@@ -249,6 +253,42 @@ Found while building
      - Open. Decoupling of vcasc and vbias is to be simulated with the
        array.
      - Planned in a later issue: settling of the array.
+   * - B6
+     - The head with its switch pair beside the cascode was 14.2 um wide, so
+       a row of 16 heads came to about 232 um and put the block over the
+       20000 um2 area limit.
+     - medium
+     - The switch pair stands on the cascode and shares its drain bar (node
+       c). A head is 7.2 um wide, the row of 16 is 134.5 um, and
+       ``dac16`` is 16012 um2. rout is unchanged and the slower settling
+       edge moved from 0.638 to 0.633 ns.
+     - Sign-off run: area of ``dac16``; drc and lvs of ``ucell`` and
+       ``ucell_narrow``.
+   * - B7
+     - Magic exits with 0 after an error in a drawing script, and the make
+       rule only asked that the GDS existed, so a failed drawing left the
+       previous GDS in place to be signed off.
+     - high
+     - The rule deletes its GDS before it draws, so a failed script leaves
+       no GDS and make stops.
+     - No test of its own; any failing drawing script now stops
+       ``make dac16``.
+   * - B8
+     - In ``ubias`` drawn from ``haa::bias``, the m1 gate strap of a
+       replica quarter crossed the vcasc rail at the height of the
+       cascode's gate via and shorted vbias to vcasc.
+     - high
+     - The rails are ordered replica drain, vbias, vcasc, so no quarter
+       strap crosses the vcasc rail.
+     - Sign-off run: lvs of ``ubias`` and ``dac16``.
+   * - B9
+     - The first switching order balanced squared distances counted in
+       sites, but a site is 11.79 um wide and 5.76 um high, so a bowl
+       weighs a column step four times as much as a row step.
+     - low
+     - The order balances squared distances in um.
+     - tcltest sequence-by-hand and sequence-balanced. The bowl figure is
+       planned in a later issue.
 
 Cascode fault runs
 ------------------

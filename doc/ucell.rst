@@ -72,7 +72,12 @@ Devices
      - common well at node c
 
 Dummy fingers have gate, source and drain on one net and are dropped by LVS.
-The drawn cell is 24.4 um x 22.6 um (552.9 um2, bounding box).
+The cascode and the switch pair form the head of the cell. The pair sits on
+top of the cascode, its sources on the cascode's drain bar (node c), so that
+the head is only as wide as the pair and 16 heads fit in a row over the
+source array of ``dac16``. The outputs and the drives leave the head on m1
+at its top edge, and node a and vcasc at its bottom edge. The drawn cell is
+17.4 um x 22.6 um (394.4 um2, bounding box).
 
 Bias cell
 ---------
@@ -104,7 +109,12 @@ have their bodies at vss. The bias draws 22.5 uA.
      - output
      - gate voltages for the cells
 
-The drawn bias cell is 1261 um2 (bounding box). The vcasc node is high
+The replica cascode, the vcasc diode and the NMOS mirror are drawn in one row
+by ``haa::bias``, with three m2 rails on their left (replica drain, vbias,
+vcasc). In ``ubias`` the four replica quarters stand in a column beside the
+rails. In ``dac16`` the same row sits under the source array and the
+quarters sit on its dummy ring. The drawn bias cell is 68.7 um x 24.2 um
+(1666 um2, bounding box). The vcasc node is high
 impedance. One switching cell moves it by 5 to 6 mV on the schematic, and
 the current still settles within the row. The array will put 16 cells on it,
 so decoupling of vcasc and vbias is to be simulated with ``dac16``.
@@ -258,7 +268,7 @@ netlists, from ``signoff run signoff/dac16.toml`` of this release.
      - 750.7 MOhm
    * - settle (slower edge, 1 % band)
      - at most 5 ns
-     - 0.638 ns
+     - 0.633 ns
      - ss, -40 C
      - 0.416 ns
 
@@ -266,4 +276,4 @@ The two output-resistance figures come from an AC and a DC simulation and
 agree within 7 % at every point. The 200 fF of the settling row stands across the ideal 0.9 V
 source and carries no current, so it does not change the figure. With the
 virtual ground behind 1 kOhm (not part of the row) the cell settles in at
-most 1.091 ns (ff, 85 C).
+most 1.060 ns (ff, 85 C).

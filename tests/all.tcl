@@ -11,6 +11,7 @@ cd $scratch
 tcltest::configure -testdir [file join $root tests] -tmpdir $scratch -singleproc 1
 set failed 0
 set passed 0
+source [file join $root tests helpers.tcl]
 foreach file [lsort [glob -directory [file join $root tests] *.test]] {
     source $file
 }

@@ -123,7 +123,7 @@ proc on_settle {tau} {
     expr {-$tau * log(1 - 0.99 * $tail)}
 }
 
-proc refused {found} {
+proc withheld {found} {
     list [regexp -line {^error: outp current has not settled} [dict get $found output]] \
         [dict exists $found t_settle_ns]
 }
@@ -141,11 +141,11 @@ test settle-slow-rise {a 2 ns rise settles against its own tail mean} -body {
 } -result ok
 
 test settle-rise-too-slow {a 2.8 ns rise leaves the band after 13 ns} -body {
-    refused [spice settle-rise-too-slow [swapped settle [edges 2.8 0.2]]]
+    withheld [spice settle-rise-too-slow [swapped settle [edges 2.8 0.2]]]
 } -result {1 0}
 
 test settle-drifting-rise {a 2.6 ns rise, still drifting at the end of the on phase, is refused} -body {
-    refused [spice settle-drifting-rise [swapped settle [edges 2.6 0.2]]]
+    withheld [spice settle-drifting-rise [swapped settle [edges 2.6 0.2]]]
 } -result {1 0}
 
 test settle-rise-inside {a 2.3 ns rise reaches the band before 13 ns and gives its figure} -body {
@@ -157,17 +157,17 @@ test settle-slow-fall {a 2.3 ns fall settles before 28 ns} -body {
 } -result ok
 
 test settle-fall-too-slow {a 2.5 ns fall leaves the band after 28 ns} -body {
-    refused [spice settle-fall-too-slow [swapped settle [edges 0.2 2.5]]]
+    withheld [spice settle-fall-too-slow [swapped settle [edges 0.2 2.5]]]
 } -result {1 0}
 
 test settle-early {a current already settled at the 50 % point is refused} -body {
-    refused [spice settle-early [swapped settle {
+    withheld [spice settle-early [swapped settle {
         {Bcell 0 outp i=(time >= 2n && time < 17n) ? 10u : 0}
         {Bcell2 0 outp2 i=(time >= 2.05n && time < 17.05n) ? 10u : 0}}]]
 } -result {1 0}
 
 test settle-no-cell {no current at all is refused} -body {
-    refused [spice settle-no-cell [swapped settle {}]]
+    withheld [spice settle-no-cell [swapped settle {}]]
 } -result {1 0}
 
 test settle-undefined {an undefined cell gives no figure} -body {

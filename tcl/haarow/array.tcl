@@ -8,17 +8,14 @@ namespace eval haa {
 # of {kind cell quarter row column}, rows counted from the bottom and columns
 # from the left, ring included. Kind is cell, replica or dummy; cells are
 # numbered in switching order.
-proc haa::placement {command place n dummies} {
-    set side [expr {round(sqrt($n))}]
-    if {![string is integer -strict $n] || $n < 4 || $side * $side != $n} {
-        error "$command: -n $n is not a square number of cells of at least 4"
-    }
+proc haa::placement {command place n dummies {pitchx 1.0} {pitchy 1.0}} {
+    set side [side $command $n]
     count $command -dummies $dummies 1
     set last [expr {2 * $dummies + 2 * $side - 1}]
     set sites {}
     switch -- $place {
         quadquad {
-            foreach position [sequence $side $dummies] cell [lseq $n] {
+            foreach position [sequence $side $dummies $pitchx $pitchy] cell [lseq $n] {
                 lassign $position row column
                 foreach quarter {1 2 3 4} r [list $row $row [expr {$last - $row}] [expr {$last - $row}]] \
                     c [list $column [expr {$last - $column}] $column [expr {$last - $column}]] {
@@ -66,6 +63,13 @@ proc haa::placement {command place n dummies} {
     return $sites
 }
 
+proc haa::side {command n} {
+    if {![string is integer -strict $n] || $n < 4 || round(sqrt($n)) ** 2 != $n} {
+        error "$command: -n $n is not a square number of cells of at least 4"
+    }
+    return [expr {round(sqrt($n))}]
+}
+
 proc haa::lseq {n} {
     set result {}
     for {set i 1} {$i <= $n} {incr i} {
@@ -75,29 +79,30 @@ proc haa::lseq {n} {
 }
 
 # Switching order of the sites of the lower left quadrant. Each step takes the
-# site that keeps the running sum of squared distances from the array centre
-# closest to its mean, so that a bowl-shaped gradient adds little to the
-# partial sums. Ties go to the lower row, then the lower column.
-proc haa::sequence {side dummies} {
+# site that keeps the running sum of squared distances from the array centre,
+# in um with the site pitches given, closest to its mean, so that a
+# bowl-shaped gradient adds little to the partial sums. Ties go to the lower
+# row, then the lower column.
+proc haa::sequence {side dummies {pitchx 1.0} {pitchy 1.0}} {
     set last [expr {2 * $dummies + 2 * $side - 1}]
     set left {}
-    set total 0
+    set total 0.0
     for {set row $dummies} {$row < $dummies + $side} {incr row} {
         for {set column $dummies} {$column < $dummies + $side} {incr column} {
-            set distance [expr {(2 * $row - $last) ** 2 + (2 * $column - $last) ** 2}]
+            set distance [expr {($pitchy * (2 * $row - $last)) ** 2 + ($pitchx * (2 * $column - $last)) ** 2}]
             lappend left [list $row $column $distance]
-            incr total $distance
+            set total [expr {$total + $distance}]
         }
     }
     set count [llength $left]
-    set sum 0
+    set sum 0.0
     set order {}
     while {[llength $left] > 0} {
         set best ""
         set index 0
         foreach site $left {
             set error [expr {abs($sum + $count * [lindex $site 2] - $total)}]
-            if {$best eq "" || $error < $best} {
+            if {$best eq "" || $error < $best - 1e-9 * $total} {
                 set best $error
                 set chosen $index
             }
@@ -105,7 +110,7 @@ proc haa::sequence {side dummies} {
         }
         set site [lindex $left $chosen]
         set left [lreplace $left $chosen $chosen]
-        incr sum [expr {$count * [lindex $site 2] - $total}]
+        set sum [expr {$sum + $count * [lindex $site 2] - $total}]
         lappend order [lrange $site 0 1]
     }
     return $order
@@ -147,11 +152,9 @@ proc haa::array {args} {
         }
     }
     set n [dict get $o n]
+    set side [side $command $n]
     set dummies [dict get $o dummies]
-    set sites [placement $command [dict get $o place] $n $dummies]
     set name [dict get $o name]
-    set side [expr {round(sqrt($n))}]
-    set count [expr {2 * $dummies + 2 * $side}]
 
     # site pitch from the quarter and a channel of tracks on its right
     set q $pins(${cell}_src)
@@ -160,6 +163,8 @@ proc haa::array {args} {
     set channel [expr {$ux2 + 0.3 + 0.16}]
     set pitchx [snapped [expr {$ux2 - [lindex [dict get $q b] 0] + 0.92 + ($slots - 1) * $vpitch}]]
     set pitchy [snapped [expr {$uy2 - $uy1 + 0.4}]]
+    set sites [placement $command [dict get $o place] $n $dummies $pitchx $pitchy]
+    set count [expr {2 * $dummies + 2 * $side}]
 
     # nets of each column's channel: vbias, the cells' node a, the replica's
     set nets [dict create]

@@ -1,0 +1,191 @@
+dac16: 16-cell current-steering array
+======================================
+
+``dac16`` is the PMOS current-cell array of a 17-level second-order
+sigma-delta DAC. Sixteen ``ucell`` cells of 10 uA each steer their current to
+``outp`` or ``outn``, so the full scale is 160 uA into outputs held near
+0.9 V. Each cell source is four quarters of 3 / 6 um, and the quarters of
+every cell sit on four sites that are point-symmetric about the centre of a
+common grid, one in each quadrant, so that a linear gradient cancels in every
+cell. A ring of dummy quarters surrounds the grid, four of its sites carry the
+replica quarters of the bias, an ntap ring closes around the grid and the
+heads, and a ptap ring around the NMOS mirror of the bias. The outputs run on
+met3 between vss shield tracks.
+
+The block is drawn by layout/dac16.tcl with ``haa::array -cell ucell -n 16
+-place quadquad -dummies 1``, ``haa::bias``, ``haa::ring`` and ``haa::route``.
+Its schematic netlist, cells/dac16.spice, and its placement table,
+cells/dac16.placement, are written by the same run and compared with every
+build. It is extracted with wire resistance ("rc").
+
+.. image:: dac16.png
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer and edge
+     - Description
+   * - vdd
+     - supply
+     - m1, ntap ring
+     - 1.8 V, sources and wells of the quarters, the vcasc diode
+   * - vss
+     - supply
+     - m1, ptap ring; m3 shields
+     - ground of the bias, the substrate and the output shields
+   * - iref
+     - input
+     - m3, right edge
+     - 10 uA reference current into the bias
+   * - d1 .. d16, db1 .. db16
+     - input
+     - m2, top edge
+     - switch drive of cell n, numbered in switching order; d low steers the
+       cell to ``outp``
+   * - outp, outn
+     - output
+     - m3, right edge
+     - summed current, held near 0.9 V by the load
+
+Floorplan
+---------
+
+The block is 142.4 um x 112.3 um (16012 um2, bounding box). From the bottom
+up it holds the bias in its ptap ring, the vbias, replica and vcasc lines, the
+source grid, a channel of 16 node-a lines, the row of heads, the ntap ring,
+the output bus and the drive pins.
+
+The grid has 10 x 10 sites at a pitch of 11.79 um x 5.76 um. Each site holds
+one quarter (``ucell_src``), and every site column has a channel of six m2
+tracks on its right: vbias, the node a of the four cells that have quarters in
+that column, and the replica drain. The drain and gate of each quarter reach
+their tracks on m1. Every row carries an m1 vdd rail across the channels into
+the ntap ring on both sides, and one n-well covers the grid.
+
+The table below shows the placement of cells/dac16.placement, with row 0 at
+the bottom and column 0 at the left. Numbers are cells in switching order, R
+is a replica quarter and a dot is a dummy quarter, whose gate, source, drain
+and body are all tied to vdd.
+
+::
+
+    row  9 |  .  .  .  .  .  R  .  .  .  .
+    row  8 |  . 15  5  3  7  7  3  5 15  .
+    row  7 |  . 13  4  6 11 11  6  4 13  .
+    row  6 |  . 10  2  9 14 14  9  2 10  .
+    row  5 |  R  8  1 12 16 16 12  1  8  .
+    row  4 |  .  8  1 12 16 16 12  1  8  R
+    row  3 |  . 10  2  9 14 14  9  2 10  .
+    row  2 |  . 13  4  6 11 11  6  4 13  .
+    row  1 |  . 15  5  3  7  7  3  5 15  .
+    row  0 |  .  .  .  .  R  .  .  .  .  .
+               0  1  2  3  4  5  6  7  8  9
+
+The lower left quadrant (rows 1 to 4, columns 1 to 4) fixes the placement,
+and the other three quadrants are its mirror images about the two centre
+lines, so each pair of quarters of a cell is point-symmetric about the
+centre. The order within the quadrant is chosen one site at a time so that the
+running sum of the squared distances from the centre stays as close as
+possible to its mean, which keeps the partial sums small under a bowl-shaped
+gradient. The four replica quarters sit on point-symmetric sites of the ring.
+
+With ``-place linear`` (the cell ``dac16_linear``, which is drawn and checked
+like ``dac16`` and is the array of the linear_placement fault) the four
+quarters of each cell form a 2 x 2 block, and the blocks fill the grid in
+raster order from the lower left corner.
+
+Heads and wiring
+----------------
+
+The 16 heads stand in one row above the grid at a pitch of 8.49 um, in
+switching order from left to right, each at least 1.27 um from its neighbours'
+wells. The node a tracks of each cell rise from its two columns to a met3 line
+of their own in the channel above the grid, and an m4 jumper takes each line
+up to the head's node a bar. The vcasc line runs on met3 under the heads and
+is fed from the bias through the channel of the last column.
+
+The output bus runs on met3 above the ntap ring: vss, outp, outn and vss
+tracks of 0.3 um at 0.5 um spacing, with the two shields strapped together
+on m2 at the left end and fed with vss up the left edge from the ptap ring.
+Each head's outputs rise to their tracks on m2. The drives d and db cross the
+whole bus at right angles on m2 and end as ports at the top edge, so no drive
+line runs beside an output.
+
+Bias
+----
+
+The bias is ``ubias`` with its replica quarters moved onto the ring: the
+replica cascode, the vcasc diode and the NMOS mirror in one row under the
+grid (see the ucell datasheet). Its rails rise to the vbias and replica
+lines under the grid and to the vcasc feed.
+
+Results
+-------
+
+Rows of the specification on the extracted netlist with parasitics "rc", at
+tt, ss and ff and at -40, 27 and 85 C, from ``signoff run
+signoff/dac16.toml`` of this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Other end
+   * - full_scale
+     - 144 to 176 uA
+     - 155.57 uA
+     - ss, -40 C
+     - 158.81 uA (ff, 85 C)
+   * - area
+     - at most 20000 um2
+     - 16012 um2
+     - bounding box
+     -
+
+.. list-table:: Full scale (uA), all 16 cells steered to outp
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 85 C
+   * - tt
+     - 155.91
+     - 157.52
+     - 158.55
+   * - ss
+     - 155.57
+     - 157.24
+     - 158.29
+   * - ff
+     - 156.24
+     - 157.81
+     - 158.81
+
+The full scale lies within 0.2 % of 16 times the current of a single cell in
+the rout bench at every point (9.734 uA at ss, -40 C, which gives 155.74 uA),
+so the array adds no error of its own at this level. In the same bench vbias
+is 0.325 to 0.467 V and vcasc 0.169 to 0.281 V, and ``outn`` carries less
+than 10 pA.
+
+The rows unit_sigma, inl_steps and inl_sum, the stretch row mc_inl and the
+crossing study are not run on this release. They stay on signoff/pending.
+
+Sign-off items
+--------------
+
+In the same run ``dac16`` and ``dac16_linear`` pass drc in the kit's KLayout
+deck and in Magic's full rules (density and fill are left to the finished
+tile), lvs with pins and device sizes (144 devices and 37 ports), pex (1833
+fF and 4185 wire resistors for ``dac16``) and lef (142.42 um x 112.31 um, 37
+pins). The faults outp_outn_short (a met3 strap between the output tracks) and
+metal_spacing_cut (the outn track 0.15 um from outp) are caught by lvs and
+by drc.

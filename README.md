@@ -3,11 +3,11 @@
 haarow is a Tcl package of Magic layout primitives for matched current-cell
 arrays on sky130A, and the blocks drawn with it. The first block is `dac16`,
 the 16-cell cascoded PMOS current-cell array (10 uA a cell, 160 uA full scale)
-of a 17-level second-order sigma-delta DAC. This release holds the unit cell
-`ucell`, its bias cell `ubias`, the unit transistors `unit_pfet` and
-`unit_nfet` and the tap rings `ring_ntap` and `ring_ptap`, the shielded output pair
-`route_pair`; the array itself is
-not drawn yet.
+of a 17-level second-order sigma-delta DAC, drawn as a quad-quad common
+centroid of source quarters with a dummy ring, tap rings and shielded outputs
+(doc/dac16.rst). The unit cell `ucell` and its bias `ubias` are described in
+doc/ucell.rst, and the review of the design with the runs behind it in
+doc/design_review.rst.
 
 ## Set-up
 
@@ -18,14 +18,15 @@ make test
 
 `make dac16` draws every cell with the package and writes its GDS, its
 schematic netlist, its extracted SPICE netlist and its LEF under build/.
-`make test` runs the unit tests in Magic and then `signoff run
-signoff/dac16.toml`. Only a last line of `SIGNOFF PASS` from `signoff` means
+`make test` runs the unit tests in Magic, the ring and placement check of
+`dac16` (`make ring-check`) and then `signoff run signoff/dac16.toml`. Only a last line of `SIGNOFF PASS` from `signoff` means
 signed off. `SIGNOFF OPEN` means that every failing item is on the list in
 signoff/pending, which CI prints.
 
 Other targets: `make sim CORNER=ss` runs every bench at one corner,
-`make views` copies freshly written netlists into cells/ for a commit, and
-`make help` lists them all. `make mc N=40` stops with a message until the
+`make views` copies freshly written netlists and placement tables into cells/
+for a commit, `make picture` draws doc/dac16.png, and `make help` lists them
+all. `make mc N=40` stops with a message until the
 Monte Carlo bench exists.
 
 ## Tools
@@ -50,9 +51,9 @@ stops with a message; the chip machines of this project have Magic 8.3.629.
 
 | Folder | Contents |
 |---|---|
-| tcl/haarow/ | the package: `haa::unit`, `haa::cell`, `haa::ring`, `haa::route` and their helpers |
+| tcl/haarow/ | the package, one file a primitive |
 | layout/ | one script a cell, drawn with the package |
-| cells/ | schematic netlists written by the primitives (generated, compared with each build) |
+| cells/ | schematic netlists and placement tables written by the primitives (generated, compared with each build) |
 | benches/ | ngspice decks run by signoff |
 | signoff/ | the sign-off configuration, the copied specification and the pending list |
 | tests/ | tcltest files, cases/, fixtures/ and faults/ |
@@ -60,13 +61,23 @@ stops with a message; the chip machines of this project have Magic 8.3.629.
 
 ## Package
 
+| Command | Draws |
+|---|---|
+| `haa::unit DEVICE -w -l -nf -dummy` | one pfet_01v8 or nfet_01v8 with dummy fingers and its own body tap |
+| `haa::cell -src -casc -sw` | the unit cell: four source quarters, and a head of cascode and switch pair |
+| `haa::bias -casc -weak -mirror -fingers` | the bias without its replica quarters: replica cascode, vcasc diode, NMOS mirror |
+| `haa::array -cell -n -place quadquad\|linear -dummies` | the quarter grid with its dummy ring and replica sites, the row of heads and their wiring, and the placement table |
+| `haa::ring -type ntap\|ptap -around BOX` | a closed tap ring outside a box |
+| `haa::route -bus -shield` | a bus of parallel tracks between two shield tracks |
+
 ```
 lappend auto_path tcl
 package require haarow
 haa::unit pfet_01v8 -w 2 -l 0.15 -nf 2 -dummy 1 -name unit_pfet
 haa::cell -src {w 3 l 6} -casc {w 4 l 0.5 nf 2} -sw {w 2 l 0.15} -name ucell
-haa::ring -type ntap -around {0 0 10 10} -name ring_ntap
-haa::route -bus {outp outn} -shield vss -from {0 0} -length 20 -name route_pair
+haa::array -cell ucell -n 16 -place quadquad -dummies 1 -name dac16
+haa::ring -type ntap -around {0 0 10 10}
+haa::route -bus {outp outn} -shield vss -from {0 0} -length 20
 ```
 
 The package runs in `magic -dnull -noconsole` started with the kit's
@@ -76,9 +87,13 @@ compares two independent views. A device that is not a kit device, a size
 under the kit's minimum, an unknown option or a missing value stops with an
 error that names it, before anything is drawn or written.
 
-`haa::ring` draws a closed ntap or ptap ring outside a box, every layer at
-least `-space` from it, and returns its outer and inner boxes and its four met1
-bands. The tap is 0.48 um wide by default and at least 0.41 um. Without
-`-name` the ring is painted into the edit cell and joins whatever it overlaps
-there, so a met1 wire that crosses it is shorted to the ring, and a ptap ring
-over an n-well is a DRC error.
+`haa::ring` and `haa::route` without `-name` paint into the edit cell and join
+whatever they overlap there, so a met1 wire that crosses a ring is shorted to
+it, and a ptap ring over an n-well is a DRC error. Wires cross rings on met2
+or above.
+
+Each primitive also draws a small cell that is signed off on its own:
+`unit_pfet`, `unit_nfet`, their `_min` variants at the kit's minimum size,
+`ucell_narrow` with the narrowest cascode, `ring_ntap` and `ring_ptap` (each
+around a unit transistor whose body it ties), `route_pair`, and
+`dac16_linear`, the array with linear placement.
