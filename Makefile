@@ -13,7 +13,7 @@ help:
 	@echo "make test            unit tests, then signoff run $(CONFIG)"
 	@echo "make sim CORNER=ss   every bench at one corner on the extracted netlists"
 	@echo "make mc N=40         the Monte Carlo bench with N fixed-seed samples"
-	@echo "make views           copy freshly written netlists and placement tables into cells/"
+	@echo "make views           copy freshly written netlists and placement tables into cells/, and the LEF of dac16 into lef/"
 	@echo "make picture         draw doc/dac16.png from the GDS"
 
 dac16: layout extracted lef
@@ -45,8 +45,9 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 picture: build/gds/dac16.gds
 	CELL=dac16 PDK=$(PDK) klayout -zz -r doc/picture.py
 
-views: layout
+views: layout build/lef/dac16.lef
 	cp build/cells/*.spice build/cells/*.placement cells/
+	cp build/lef/dac16.lef lef/
 
 test: unit-tests
 	signoff run $(CONFIG)

@@ -25,7 +25,7 @@ signoff/pending, which CI prints.
 
 Other targets: `make sim CORNER=ss` runs every bench at one corner,
 `make views` copies freshly written netlists and placement tables into cells/
-for a commit, `make picture` draws doc/dac16.png, and `make help` lists them
+and the LEF of `dac16` into lef/ for a commit, `make picture` draws doc/dac16.png, and `make help` lists them
 all. `make mc N=40` stops with a message until the
 Monte Carlo bench exists.
 
@@ -57,6 +57,7 @@ stops with a message; the chip machines of this project have Magic 8.3.629.
 | benches/ | ngspice decks run by signoff |
 | signoff/ | the sign-off configuration, the copied specification and the pending list |
 | tests/ | tcltest files, cases/, fixtures/ and faults/ |
+| lef/ | the LEF view of `dac16` (generated, compared with each build) |
 | doc/ | datasheets, the design review table and studies |
 
 ## Package
