@@ -6,11 +6,12 @@ CELLS = unit_pfet unit_nfet ucell ubias unit_pfet_min unit_nfet_min ucell_narrow
 CORNER ?= tt
 N ?= 40
 
-.PHONY: dac16 layout extracted lef views test unit-tests sim mc help kit clean
+.PHONY: dac16 layout extracted lef views test unit-tests ring-check sim mc help kit clean
 
 help:
 	@echo "make dac16           GDS, schematic netlists, extracted SPICE and LEF of every cell, under build/"
-	@echo "make test            unit tests, then signoff run $(CONFIG)"
+	@echo "make test            unit tests, the ring check, then signoff run $(CONFIG)"
+	@echo "make ring-check      the rings and the quarter placement of dac16 against tests/cases and cells/"
 	@echo "make sim CORNER=ss   every bench at one corner on the extracted netlists"
 	@echo "make mc N=40         the Monte Carlo bench with N fixed-seed samples"
 	@echo "make views           copy freshly written netlists and LEF into cells/ and lef/"
@@ -42,11 +43,14 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 views: layout
 	cp build/cells/*.spice build/cells/*.placement cells/
 
-test: unit-tests
+test: unit-tests ring-check
 	signoff run $(CONFIG)
 
 unit-tests: | kit
 	$(MAGIC) tests/all.tcl
+
+ring-check: build/gds/dac16.gds | kit
+	$(MAGIC) tests/ring_check.tcl
 
 sim: dac16
 	signoff sim $(CONFIG) rout settle --corner $(CORNER)

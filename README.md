@@ -18,15 +18,22 @@ make test
 
 `make dac16` draws every cell with the package and writes its GDS, its
 schematic netlist, its extracted SPICE netlist and its LEF under build/.
-`make test` runs the unit tests in Magic and then `signoff run
-signoff/dac16.toml`. Only a last line of `SIGNOFF PASS` from `signoff` means
-signed off. `SIGNOFF OPEN` means that every failing item is on the list in
-signoff/pending, which CI prints.
+`make test` runs the unit tests in Magic, then the ring and placement check
+(`make ring-check`), and then `signoff run signoff/dac16.toml`. Only a last
+line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means
+that every failing item is on the list in signoff/pending, which CI prints.
 
 Other targets: `make sim CORNER=ss` runs every bench at one corner,
 `make views` copies freshly written netlists into cells/ for a commit, and
 `make help` lists them all. `make mc N=40` stops with a message until the
 Monte Carlo bench exists.
+
+`make ring-check` runs `haa::checkrings` and `haa::checkplacement` on
+build/mag/dac16. The rings and the boxes they must close around come from the
+fixed list tests/cases/dac16_rings.txt, not from the layout, so a ring that is
+not drawn is reported missing. The quarters, their drain nodes, the heads and
+the d and db pins are compared with cells/dac16.placement. The check prints
+one line for each failure and exits non-zero on any.
 
 ## Tools
 
@@ -50,7 +57,7 @@ stops with a message; the chip machines of this project have Magic 8.3.629.
 
 | Folder | Contents |
 |---|---|
-| tcl/haarow/ | the package: `haa::unit`, `haa::cell`, `haa::ring`, `haa::route` and their helpers |
+| tcl/haarow/ | the package: `haa::unit`, `haa::cell`, `haa::ring`, `haa::route` and their helpers, and the ring and placement check |
 | layout/ | one script a cell, drawn with the package |
 | cells/ | schematic netlists written by the primitives (generated, compared with each build) |
 | benches/ | ngspice decks run by signoff |
