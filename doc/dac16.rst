@@ -189,3 +189,23 @@ fF and 4185 wire resistors for ``dac16``) and lef (142.42 um x 112.31 um, 37
 pins). The faults outp_outn_short (a met3 strap between the output tracks) and
 metal_spacing_cut (the outn track 0.15 um from outp) are caught by lvs and
 by drc.
+
+Ring and placement check
+------------------------
+
+``make ring-check`` (also run by ``make test``) loads the drawn ``dac16`` in
+Magic and checks it against two fixed inputs: the ring list
+tests/cases/dac16_rings.txt and the committed placement table. Each listed
+ring must close around its box. The check keeps only the ring's own tap and
+contact layers of a flat copy, reads them back as rectangles and floods the
+plane outward from the box, so a gap of any width is found. Every site of the
+table must hold exactly one quarter: dummies with all terminals on vdd, each
+cell's four quarters on one drain node that no other cell shares and that
+leads through its cascode to the switches driven by its own d and db pins,
+and the four replica quarters on the node of the bias's replica cascode. The
+check takes about 1 s. The fault ring_deleted, which draws the block without
+its ntap ring, fails it with "ntap ring around -10.125 0 124.405 84.52 is
+missing".
+
+On this machine (8 cores) ``make dac16`` takes 19 s from a clean tree and
+``signoff run signoff/dac16.toml`` 27 s.

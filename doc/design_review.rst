@@ -57,8 +57,10 @@ Findings
      - medium
      - ``dac16`` is extracted with "rc", and the placement check compares
        every quarter with the table.
-     - Sign-off run: pex of ``dac16`` with 4185 wire resistors. Planned in a
-       later issue: the inl rows on the "rc" netlist.
+     - Sign-off run: pex of ``dac16`` with 4185 wire resistors; the ring
+       and placement check (tcltest ringcheck-swapped,
+       ringcheck-missing-dummy).
+       Planned in a later issue: the inl rows on the "rc" netlist.
    * - 5
      - The behavioural loop drops a cell with pointers modulo 17, sums
        pointers in DWA and clips at OSR 8.
@@ -70,9 +72,13 @@ Findings
      - A ring check that looks for the rings it finds passes with the ntap
        ring deleted.
      - medium
-     - The expected rings come from a fixed list in tests/cases/.
-     - Planned in a later issue: the ring_deleted fault and the check's
-       tcltest cases.
+     - The expected rings and the boxes they must close around come from a
+       fixed list, tests/cases/dac16_rings.txt. A missing or garbled list,
+       or a listed ring with no geometry, fails.
+     - The ring_deleted fault, caught in the sign-off run; tcltest
+       ringcheck-missing-list, ringcheck-empty-list, the garbled-list
+       cases, ringcheck-gap (12 um cut from the ntap ring) and
+       ringcheck-no-ring.
    * - 7
      - A replica beside the grid moves every cell's overdrive under a
        gradient.
