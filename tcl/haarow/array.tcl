@@ -118,9 +118,8 @@ proc haa::sequence {side dummies {pitchx 1.0} {pitchy 1.0}} {
 
 proc haa::writeplacement {name generator sites n} {
     variable netdir
-    file mkdir $netdir
     set path [file join $netdir $name.placement]
-    set out [open $path w]
+    set out [openview $name placement]
     puts $out "# $name placement, written by $generator"
     puts $out "# sequence: cells in the order that rising codes switch them to outp"
     puts $out "sequence [lseq $n]"

@@ -60,6 +60,17 @@ proc haa::decimal {value} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
 }
 
+# The text of a file that Magic was to write for CELL.
+proc haa::written {command what cell path} {
+    if {![file readable $path]} {
+        error "$command: Magic wrote no $what of $cell"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
 proc haa::readlines {command what path} {
     if {![file isfile $path] || ![file readable $path]} {
         error "$command: no $what \"$path\""
@@ -143,13 +154,7 @@ proc haa::tapshapes {cell type} {
         erase labels
         cif ostyle gdsii
         cif write [file join $folder $scratch]
-        set path [file join $folder $scratch.cif]
-        if {![file readable $path]} {
-            error "$command: Magic wrote no CIF of $cell"
-        }
-        set in [open $path]
-        set text [read $in]
-        close $in
+        set text [written $command "CIF" $cell [file join $folder $scratch.cif]]
     }
 
     set unit ""
@@ -480,13 +485,7 @@ proc haa::devices {cell} {
     set command haa::checkplacement
     inscratch $cell {-nolabels -dotoplabels} {
         extract all
-        set path [file join $folder $scratch.ext]
-        if {![file readable $path]} {
-            error "$command: Magic wrote no extraction of $cell"
-        }
-        set in [open $path]
-        set text [read $in]
-        close $in
+        set text [written $command "extraction" $cell [file join $folder $scratch.ext]]
     }
 
     set unit ""

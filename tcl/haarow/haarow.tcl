@@ -199,11 +199,17 @@ proc haa::parts {body} {
     }
 }
 
-proc haa::writenetlist {cell generator ports lines} {
+# A view file NAME.EXTENSION in the netlist folder, open for writing.
+proc haa::openview {name extension} {
     variable netdir
     file mkdir $netdir
+    return [open [file join $netdir $name.$extension] w]
+}
+
+proc haa::writenetlist {cell generator ports lines} {
+    variable netdir
     set path [file join $netdir $cell.spice]
-    set out [open $path w]
+    set out [openview $cell spice]
     puts $out "* $cell, written by $generator from its parameters"
     puts $out ".subckt $cell [join $ports]"
     foreach line $lines {
