@@ -60,7 +60,7 @@ ring-check: build/gds/dac16.gds | kit
 	$(MAGIC) tests/ring_check.tcl
 
 sim: dac16
-	signoff sim $(CONFIG) rout settle --corner $(CORNER)
+	signoff sim $(CONFIG) fullscale rout settle --corner $(CORNER)
 
 mc:
 	@echo "make mc: the Monte Carlo bench is not built yet; it stays on signoff/pending (dac16:spec:unit_sigma)"

@@ -25,9 +25,9 @@ that every failing item is on the list in signoff/pending, which CI prints.
 
 Other targets: `make sim CORNER=ss` runs every bench at one corner,
 `make views` copies freshly written netlists and placement tables into cells/
-and the LEF of `dac16` into lef/ for a commit, `make picture` draws doc/dac16.png, and `make help` lists them
-all. `make mc N=40` stops with a message until the
-Monte Carlo bench exists.
+and the LEF of `dac16` into lef/ for a commit, `make picture` draws
+doc/dac16.png, and `make help` lists them all. `make mc N=40` stops with a
+message until the Monte Carlo bench exists.
 
 `make ring-check` runs `haa::checkrings` and `haa::checkplacement` on
 build/mag/dac16. The rings and the boxes they must close around come from the
