@@ -184,8 +184,8 @@ Sign-off items
 
 In the same run ``dac16`` and ``dac16_linear`` pass drc in the kit's KLayout
 deck and in Magic's full rules (density and fill are left to the finished
-tile), lvs with pins and device sizes (144 devices and 37 ports), pex (1833
-fF and 4185 wire resistors for ``dac16``) and lef (142.42 um x 112.31 um, 37
+tile), lvs with pins and device sizes (144 devices and 37 ports), pex (1832
+fF and 4186 wire resistors for ``dac16``) and lef (142.42 um x 112.31 um, 37
 pins). The faults outp_outn_short (a met3 strap between the output tracks) and
 metal_spacing_cut (the outn track 0.15 um from outp) are caught by lvs and
 by drc.

@@ -57,7 +57,7 @@ Findings
      - medium
      - ``dac16`` is extracted with "rc", and the placement check compares
        every quarter with the table.
-     - Sign-off run: pex of ``dac16`` with 4185 wire resistors; the ring
+     - Sign-off run: pex of ``dac16`` with 4186 wire resistors; the ring
        and placement check (tcltest ringcheck-swapped,
        ringcheck-missing-dummy).
        Planned in a later issue: the inl rows on the "rc" netlist.
