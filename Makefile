@@ -63,7 +63,7 @@ ring-check: build/gds/dac16.gds | kit
 	$(MAGIC) tests/ring_check.tcl
 
 sim: dac16
-	signoff sim $(CONFIG) fullscale rout settle inl --corner $(CORNER)
+	signoff sim $(CONFIG) fullscale rout settle inl noise --corner $(CORNER)
 
 gradient-study: dac16
 	signoff sim $(CONFIG) inl inl_linear --at temp=-40,27,85

@@ -1,7 +1,7 @@
 namespace import ::tcltest::*
 
-# Return the committed bench with its cell, bias and reference lines replaced
-# by the given lines, and vdd set as signoff would set it.
+# Return the committed bench with its cell, array, bias and reference lines
+# replaced by the given lines, and vdd set as signoff would set it.
 proc swapped {bench lines} {
     set in [open [file join $::root benches $bench.sp]]
     set text [read $in]
@@ -9,7 +9,7 @@ proc swapped {bench lines} {
     set deck {}
     set placed 0
     foreach line [split $text \n] {
-        if {[regexp {^(Xbias|Xcell|Iref)2? } $line]} {
+        if {[regexp {^(Xbias|Xcell|Xdac|Iref)2? } $line]} {
             if {!$placed} {
                 lappend deck {*}$lines
                 set placed 1
@@ -131,3 +131,123 @@ test settle-undefined {an undefined cell gives no figure} -body {
     dict exists [spice settle-undefined [swapped settle {
         {Xcell vdd vbias vcasc d db outp outn ucell}}]] t_settle_ns
 } -result 0
+
+# noise
+
+# integrated thermal current noise of R ohm at 27 C over the band, in nA
+proc thermal {resistance} {
+    expr {sqrt(4 * 1.380649e-23 * 300.15 / $resistance * (1.11e6 - 1e3)) * 1e9}
+}
+
+# The reference needs a load once the array is gone, and its ac value names
+# the input of the noise analysis.
+set reference {{Iref vdd iref dc 10u ac 1} {Rref iref 0 10k}}
+
+test noise-resistor {1 kOhm from outp to ground reads its thermal noise at every code} -body {
+    set found [spice noise-resistor [swapped noise [list {*}$reference {Rn outp 0 1k}]]]
+    lmap key {in0_na in8_na in16_na in_na} {within $found $key [thermal 1e3] 0.001}
+} -result {ok ok ok ok}
+
+# A difference counts a current that leaves outp for outn twice; a sum would
+# see none of it.
+test noise-across-outputs {1 kOhm from outp to outn reads twice its thermal noise} -body {
+    set found [spice noise-across-outputs [swapped noise [list {*}$reference {Rn outp outn 1k}]]]
+    within $found in_na [expr {2 * [thermal 1e3]}] 0.001
+} -result ok
+
+# Each resistor reaches ground through a conductance of 1 kS that a drive
+# closes at one code only: dl is high at code 0 and dbh at code 16. Open, the
+# conductance is zero and the resistor's noise stays in its own loop. The
+# megohm on outn keeps code 8 above zero.
+proc coded {low high} {
+    list {*}$::reference \
+        "Rlow outp xlow $low" {Blow xlow 0 I = v(xlow) * (v(dl) > 0.9 ? 1e3 : 0)} \
+        "Rhigh outp xhigh $high" {Bhigh xhigh 0 I = v(xhigh) * (v(dbh) > 0.9 ? 1e3 : 0)} \
+        {Rfloor outn 0 1meg}
+}
+
+foreach {low high worst} {1k 4k in0_na 4k 1k in16_na} {
+    test noise-worst-$worst "$low at code 0 and $high at code 16 report the noisier code" -body {
+        set found [spice noise-worst-$worst [swapped noise [coded $low $high]]]
+        set hand [expr {sqrt([thermal 1e3] ** 2 + [thermal 1e6] ** 2)}]
+        list [within $found $worst $hand 0.001] [within $found in_na $hand 0.001] \
+            [within $found in8_na [thermal 1e6] 0.001]
+    } -result {ok ok ok}
+}
+
+proc noisewithheld {found} {
+    list [regexp -line {^error: a noise analysis gave no positive output} [dict get $found output]] \
+        [dict exists $found in_na]
+}
+
+test noise-silent-code {a code with no noise source withholds the figure} -body {
+    set lines [lrange [coded 1k 4k] 0 end-1]
+    noisewithheld [spice noise-silent-code [swapped noise $lines]]
+} -result {1 0}
+
+test noise-no-input {a reference without an ac value stops the analysis and gives no figure} -body {
+    noisewithheld [spice noise-no-input [swapped noise {{Iref vdd iref 10u} {Rref iref 0 10k} {Rn outp 0 1k}}]]
+} -result {1 0}
+
+test noise-undefined {an undefined array gives no figure} -body {
+    dict exists [spice noise-undefined [swapped noise [list {*}$reference \
+        {Xdac vdd vss iref dl dh dbl dbh outp outn dac16}]]] in_na
+} -result 0
+
+# The bench on the schematic netlists at tt, 27 C, with the operating point of
+# every source quarter and the noise of vbias printed after its own figures.
+proc schematicnoise {} {
+    if {[info exists ::schematicfound]} {
+        return $::schematicfound
+    }
+    set library [file join $::PDK_ROOT sky130A libs.tech combined sky130.lib.spice]
+    set quarters {}
+    for {set cell 1} {$cell <= 16} {incr cell} {
+        foreach quarter {1 2 3 4} {
+            lappend quarters "@m.xdac.x$cell.xms${quarter}_1.msky130_fd_pr__pfet_01v8"
+        }
+    }
+    set replica [lmap quarter {1 2 3 4} {expr {"@m.xdac.xbias.xmr${quarter}_1.msky130_fd_pr__pfet_01v8"}}]
+    set probes [list \
+        {alter vcode dc=16} op \
+        "let gm_cells = [join [lmap device $quarters {expr {"$device\[gm\] + $device\[gmbs\]"}}] { + }]" \
+        "let gm_replica = [join [lmap device $replica {expr {"$device\[gm\]"}}] { + }]" \
+        {echo "gm_cells = $&gm_cells"} {echo "gm_replica = $&gm_replica"} \
+        {destroy all} \
+        {noise v(xdac.vbias) iref lin 200 1k 1.11meg} \
+        {echo "vn_vbias = $&onoise_total"}]
+    set deck [list "dac16 noise on the schematic" ".lib $library tt" \
+        ".include [file join $::root cells ubias.spice]" \
+        ".include [file join $::root cells ucell.spice]" \
+        ".include [file join $::root cells dac16.spice]" \
+        {.param vdd=1.8}]
+    set in [open [file join $::root benches noise.sp]]
+    set lines [lrange [split [read $in] \n] 1 end]
+    close $in
+    foreach line $lines {
+        if {$line eq ".endc"} {
+            lappend deck {*}$probes
+        }
+        lappend deck $line
+    }
+    set ::schematicfound [spice noise-schematic [join $deck \n]]
+    return $::schematicfound
+}
+
+# At code 8 the bias noise cancels and each source quarter adds its channel
+# noise 4 k T (2/3) n gm, with n gm = gm + gmbs in saturation; flicker noise
+# and the cascodes add the few percent that the tolerance allows.
+test noise-hand-code8 {code 8 against the thermal noise of the 64 source quarters} -body {
+    set found [schematicnoise]
+    set kt [expr {1.380649e-23 * 300.15}]
+    set hand [expr {sqrt(4 * $kt * 2 / 3.0 * [dict get $found gm_cells] * (1.11e6 - 1e3)) * 1e9}]
+    within $found in8_na $hand 0.25
+} -result ok
+
+# At code 16 every cell copies the replica's noise current gm vn(vbias), so
+# 16 of them add coherently on top of the cells' own noise of code 8.
+test noise-hand-code16 {code 16 against 16 copies of the replica's noise} -body {
+    set found [schematicnoise]
+    set copied [expr {16 * [dict get $found gm_replica] * [dict get $found vn_vbias] * 1e9}]
+    within $found in16_na [expr {sqrt($copied ** 2 + [dict get $found in8_na] ** 2)}] 0.05
+} -result ok
