@@ -146,9 +146,9 @@ signoff/dac16.toml`` of this release.
      - 158.81 uA (ff, 85 C)
    * - unit_sigma
      - at most 0.5 %
-     - 0.360 %
-     - tt, -40 C, 40 samples
-     - 0.296 % (tt, 85 C)
+     - 0.362 %
+     - ff, -40 C, 40 samples
+     - 0.294 % (ss, 85 C)
    * - inl_steps
      - at most 0.02 LSB
      - 0.255 mLSB
@@ -164,6 +164,11 @@ signoff/dac16.toml`` of this release.
      - 16012 um2
      - bounding box
      -
+   * - noise
+     - at most 25 nA
+     - 61.73 nA, missed
+     - ff, 85 C, codes 0 and 16
+     - 59.53 nA (ss, -40 C)
 
 .. list-table:: Full scale (uA), all 16 cells steered to outp
    :header-rows: 1
@@ -205,11 +210,87 @@ Matching
 The kit's mismatch is switched on by signoff's samples (fixed seeds 1 to 40),
 and the mc bench prints, once a sample, the deviation of the first cell of
 the sequence from the mean of all 16 and the endpoint INL over codes 0 to 16.
-signoff judges sampled rows at tt, where the sigma of the first cell is
-0.296 to 0.360 % against the 0.5 % limit. The stretch row mc_inl is met by
-every sample, with at most 0.022 LSB against 0.1 LSB. ``make mc N=40`` runs
-the same samples at ss and ff too, and over all nine points the sigma is
-0.294 to 0.362 % (worst at ff, -40 C) and the INL at most 0.025 LSB.
+The sign-off run judges both rows with the same 40 seeds at each of the nine
+points. The gm/I of a source quarter comes from the headroom bench on the
+schematic at the same points (``signoff sim signoff/dac16.toml headroom
+--schematic --corner tt,ss,ff --at temp=-40,27,85``, the second step of
+``make mc``), and the kit's law is 5.856 mV um over the root
+of the 72 um2 of a cell's source, times that gm/I and the root of 15/16 for
+the deviation from a mean that includes the cell itself.
+
+.. list-table:: Matching, 40 samples a point (sign-off run)
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - unit_sigma (%)
+     - Kit's law (%)
+     - Worst mc_inl (LSB)
+     - gm/I (1/V)
+   * - tt
+     - -40 C
+     - 0.360
+     - 0.376
+     - 0.0246
+     - 5.63
+   * - tt
+     - 27 C
+     - 0.320
+     - 0.331
+     - 0.0220
+     - 4.95
+   * - tt
+     - 85 C
+     - 0.296
+     - 0.302
+     - 0.0203
+     - 4.52
+   * - ss
+     - -40 C
+     - 0.357
+     - 0.372
+     - 0.0244
+     - 5.57
+   * - ss
+     - 27 C
+     - 0.318
+     - 0.327
+     - 0.0218
+     - 4.90
+   * - ss
+     - 85 C
+     - 0.294
+     - 0.299
+     - 0.0201
+     - 4.47
+   * - ff
+     - -40 C
+     - 0.362
+     - 0.380
+     - 0.0248
+     - 5.68
+   * - ff
+     - 27 C
+     - 0.323
+     - 0.334
+     - 0.0221
+     - 5.00
+   * - ff
+     - 85 C
+     - 0.299
+     - 0.305
+     - 0.0205
+     - 4.57
+
+Every point meets the 0.5 % of unit_sigma, and every one of the 360
+samples meets the 0.1 LSB of the stretch row mc_inl. The cold points are the
+worst, and at -40 C the fast corner is slightly worse than the slow one,
+because its higher mobility leaves less overdrive at 10 uA and so a higher
+gm/I. The seeds are the same at every point, so the nine sigmas follow gm/I
+closely (0.3625 / 0.3566 against 5.68 / 5.57 at -40 C) and lie 2 to 5 %
+under the law, well inside the spread of a 40-sample sigma. ``make mc
+N=40`` runs the same samples outside the sign-off and writes a pooled
+report to build/mc.
 
 The long run, ``make mc-long N=500`` at tt, gives a pooled unit sigma of
 0.406 % at -40 C, 0.362 % at 27 C and 0.335 % at 85 C, and every one of the
@@ -220,6 +301,87 @@ in the design review (Matching runs). At corners outside the specification
 (ss, -40 C and ff, 85 C at 1.62 V, and both passive crossings) every row of
 the block still holds, as the corner crossing study
 (doc/study_crossings.rst) records.
+
+Noise
+-----
+
+The noise bench (benches/noise.sp) holds both outputs at 0.9 V, feeds
+``iref`` from an ideal 10 uA source, which carries no noise, and reads the
+current of ``outp`` minus that of ``outn`` through two current-controlled
+voltage sources of 1 ohm. ngspice's noise analysis integrates it from 1 kHz
+to 1.11 MHz at codes 0, 8 and 16, and the bench prints each code and the
+worst of them. The sweep is linear, with 200 points, because a decade sweep
+stops at its last point below 1.11 MHz (1 MHz at 20 points a decade, which
+reads 5 % low for white noise). A code whose analysis fails or gives no
+positive figure withholds the result.
+
+.. list-table:: Output current noise from 1 kHz to 1.11 MHz, nA rms (sign-off run)
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Codes 0 and 16
+     - Code 8
+   * - tt
+     - -40 C
+     - 59.85
+     - 3.47
+   * - tt
+     - 27 C
+     - 60.85
+     - 3.75
+   * - tt
+     - 85 C
+     - 61.45
+     - 3.98
+   * - ss
+     - -40 C
+     - 59.53
+     - 3.45
+   * - ss
+     - 27 C
+     - 60.55
+     - 3.74
+   * - ss
+     - 85 C
+     - 61.17
+     - 3.97
+   * - ff
+     - -40 C
+     - 60.15
+     - 3.49
+   * - ff
+     - 27 C
+     - 61.14
+     - 3.77
+   * - ff
+     - 85 C
+     - 61.73
+     - 4.00
+
+The row is missed by a factor of 2.4 to 2.5 at every point. Every cell copies the
+noise of vbias, so at codes 0 and 16 the 16 copies add coherently in the
+differential output, while at code 8 eight of them go to each side and
+cancel. What remains at code 8 is the cells' own noise. ``ubias`` takes the
+reference into an NMOS diode and pulls 10 uA out of the replica with an NMOS
+mirror, and the noise of the NMOS diode and mirror enters vbias directly.
+By the hand estimate below, the replica's own channel noise is about 0.9 nA
+of the 3.79 nA that each cell copies, so the NMOS side gives about 95 % of
+the noise power at codes 0 and 16. The row stays on signoff/pending until the bias is redesigned without a
+mirror in the noise path.
+
+Two hand checks run in the unit tests on the schematic netlists at tt,
+27 C. At code 8 the bench gives 3.750 nA, against 3.460 nA from the channel
+noise 4 k T (2/3) (gm + gmbs) of the 64 source quarters at their operating
+points (test noise-hand-code8, which allows 25 %). Flicker noise and the
+cascodes make up the 8 % difference. At code 16 it gives 60.83 nA. The
+replica's four quarters have a gm of 48.8 uS and vbias carries 77.7 uV rms,
+so each cell copies 3.79 nA, and 16 coherent copies added in power to the
+3.75 nA of code 8 give 60.80 nA (test noise-hand-code16, which allows 5 %).
+With ideal elements in place of the array, 1 kOhm from ``outp`` to ground
+reads its thermal noise within 0.1 %, 1 kOhm from ``outp`` to ``outn``
+twice that, and the worst code is found whichever of codes 0 and 16 is the
+noisier.
 
 Sign-off items
 --------------

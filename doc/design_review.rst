@@ -2,10 +2,11 @@ Design review
 =============
 
 These tables carry every finding of the review of the dac16 plan, the cases
-of the second review of the plan and of the review of the next release, and
-the faults found while the cells were built. Each finding names the test or run that covers it. A part that is not
-built yet is marked as planned in a later issue, and its row stays on
-signoff/pending.
+of the second review of the plan, of the review of the next release and of
+the review of the current-to-voltage stage, and the faults found while the
+cells were built. Each finding names the test or run that covers it. A part
+that is not built yet is marked as such, with the pending row that holds it
+on signoff/pending.
 
 Figures name their run. "Sign-off run" means ``signoff run
 signoff/dac16.toml`` at this release, whose table is written to
@@ -139,11 +140,12 @@ Second review of the plan
        the outputs with ideal sources. The case holds by this calculation;
        nothing was simulated, because the stage is not built.
      - high
-     - Not built yet. The rule is on the op-amp's pending row: the output
-       must stay inside the rails at every code, with an 80 uA sink from the
-       same reference at each summing node, so that the output swings from
-       1.4 V to 0.4 V.
-     - Planned in a later issue: the op-amp's bench over codes 0 to 16.
+     - Not built yet. An 80 uA sink from the same reference stands at each
+       summing node, so that the output swings from 1.4 V to 0.4 V, and the
+       rail_margin row of ``tia`` holds the output inside the rails at every
+       code.
+     - Not built yet: rail_margin of ``tia`` over codes 0 to 16, held by
+       the pending rows ``tia:*`` and ``haarow:release:tia``.
    * - R2
      - The tile is to be signed off with a decoder that exists only as an
        XSPICE model, which can't be drawn, extracted or compared, and
@@ -161,7 +163,7 @@ Review of the next release
 A second review of the next-release plan found four cases. Each fix is in
 the plan, and each rule is in the reason of the pending row of the part it
 concerns (``haarow:release:tile``, ``haarow:release:decoder`` and
-``haarow:release:opamp``), where it stays until the part is built.
+``haarow:release:tia``), where it stays until the part is built.
 
 .. list-table::
    :header-rows: 1
@@ -216,6 +218,77 @@ concerns (``haarow:release:tile``, ``haarow:release:decoder`` and
      - A cap_mim_m3_1 across each feedback resistor: 2 pF gives about 17 mV
        a code and 5 pF about 10 mV, with its pole at 5 MHz for 5 pF.
      - Planned in a later issue.
+
+Review of the current-to-voltage stage
+--------------------------------------
+
+The specification of ``tia`` (signoff/tia.limits.toml) was reviewed before
+any part of the stage was built. Four of its five cases concern parts that
+are not built yet, and their rows of the specification are held by the
+pending rows ``tia:*`` and ``haarow:release:tia``. The fourth case concerns
+``dac16`` as built, and its noise row is measured now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - T1
+     - res_xhigh_po is 15 % high at ss and about 10 % higher again at
+       -40 C, so a drawn 6.25 kOhm Rf is 7.9 kOhm there while the cell
+       currents stay put. The output reaches 1.53 V at code 0, and with the
+       MIM 11.6 % high as well the settling row caps Cf at 3.2 pF.
+     - high
+     - Rf is drawn near 5.5 kOhm (1.48 V and 0.36 V at ss, -40 C, and Cf up
+       to about 3.7 pF). The output range is stated as 0.9 V +- 80 uA x Rf,
+       and the gain of ``ota`` is taken at outputs of 0.35, 0.9 and 1.45 V.
+     - Not built yet: rail_margin and settle_out of ``tia`` at ss, -40 C and
+       ota_gain at the three outputs, held by ``tia:*``.
+   * - T2
+     - A unity-gain follower stepped from 0.4 to 1.4 V moves the input
+       common mode over a range that no single input pair covers at 1.8 V,
+       so a slew row taken in that connection would be infeasible and unlike
+       the stage's use.
+     - high
+     - Slew is measured in the inverting connection of gain -1, with the
+       inputs at 0.9 V and 1 pF of load, the output stepping between 0.4
+       and 1.4 V.
+     - Not built yet: ota_slew, held by ``tia:*``.
+   * - T3
+     - An excursion row that steps only codes 5 to 11 passes a class-A
+       output stage that slews on the steps at 13 to 16, where it sinks
+       about 120 uA.
+     - high
+     - The steps are 0 to 3, 5 to 8, 8 to 11 and 13 to 16, each both ways.
+     - Not built yet: vg_step, held by ``tia:*``.
+   * - T4
+     - At code 8 the bias noise of ``dac16`` cancels in the differential
+       output, so a noise row taken there cannot see it. It adds coherently
+       at codes 0 and 16, and the NMOS mirror in ``ubias`` gives most of
+       it.
+     - high
+     - A noise row for ``dac16`` at the worst of codes 0, 8 and 16, and the
+       noise row of ``tia`` at the worst of the same codes. The mirror
+       between the reference and the replica is to be removed or made
+       quiet.
+     - Sign-off run: noise of ``dac16`` (benches/noise.sp) gives 59.5 to
+       61.7 nA at codes 0 and 16 and 3.45 to 4.00 nA at code 8, so the row
+       is missed and stays on ``dac16:spec:noise*``; tcltest
+       noise-hand-code8 and noise-hand-code16. The noise row of ``tia`` is
+       not built yet and is held by ``tia:*``.
+   * - T5
+     - Near crossover the Miller output impedance is close to that of its
+       load, so a loop gain found by a single break with a large inductor
+       misloads the output pole, most at code 16.
+     - medium
+     - The loop gain is found by two-injection (Middlebrook or Tian) at the
+       amplifier output.
+     - Not built yet: phase_margin, with a hand check of one point against
+       the overshoot of a closed-loop step, held by ``tia:*``.
 
 Found while building
 --------------------
@@ -370,14 +443,16 @@ Matching runs
 
 The review expected a sigma of 0.38 % for the first cell against the mean
 of all 16 at -40 C, and a chance of about 0.4 % that a 40-sample sigma reads
-above the 0.5 % of unit_sigma. signoff judges sampled rows at the typical
-corner only, so the sign-off run gives unit_sigma from 40 fixed-seed samples
-at tt and -40, 27 and 85 C: 0.296 to 0.360 %, worst at -40 C. Every one of
-the 40 samples at tt, 27 C keeps its endpoint INL at or under 0.022 LSB,
-against the 0.1 LSB of the stretch row mc_inl. ``make mc N=40`` (run on
-2026-12-23) takes the same 40 samples to ss and ff as well: over all nine
-points unit_sigma is 0.294 to 0.362 %, worst at ff, -40 C, and no sample's
-INL exceeds 0.025 LSB. Its pooled sigma is 1.00 to 1.03 times the kit's law.
+above the 0.5 % of unit_sigma. The sign-off run judges unit_sigma and mc_inl
+with 40 fixed-seed samples at each of the nine points, 360 runs of the mc
+bench in all. unit_sigma is 0.294 to 0.362 %, worst at ff, -40 C, and no
+sample's INL exceeds 0.0248 LSB against the 0.1 LSB of the stretch row
+mc_inl. The worst point is the fast corner, not the slow one: at -40 C the
+source has a gm/I of 5.68 /V at ff and 5.57 /V at ss (schematic headroom
+bench, ``signoff sim signoff/dac16.toml headroom --schematic``), because the
+higher mobility of ff leaves less overdrive at 10 uA. The source area was
+therefore not grown. The datasheet's matching section gives the table of
+the nine points.
 
 ``make mc-long N=500`` ran 500 samples at tt and -40, 27 and 85 C. Its report
 is doc/mc_long.rst, with the histogram doc/mc_long.png:

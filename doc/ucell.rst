@@ -119,6 +119,11 @@ impedance. One switching cell moves it by 5 to 6 mV on the schematic, and
 the current still settles within the row. The array will put 16 cells on it,
 so decoupling of vcasc and vbias is to be simulated with ``dac16``.
 
+The noise of the NMOS diode and mirror reaches vbias, and all 16 cells of
+``dac16`` copy it, so the bias sets the output noise of the array at codes 0
+and 16 (61.7 nA at worst, against the 25 nA of the noise row). The figures
+are in the noise section of the ``dac16`` datasheet.
+
 Headroom
 --------
 

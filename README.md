@@ -40,8 +40,9 @@ corner and temperature and writes its report to build/mc. `make mc-long
 N=500` runs N samples at tt and -40, 27 and 85 C outside CI and rewrites
 doc/mc_long.rst and doc/mc_long.png. It takes about 40 minutes on 8 cores,
 and its histogram needs matplotlib, which it installs from the registry into
-a venv under build/. CI runs the same bench with the 40 samples of row
-unit_sigma inside `signoff run`.
+a venv under build/. `signoff run` judges rows unit_sigma and mc_inl on the
+same bench with 40 samples at each of the nine points, 360 runs, which take
+about 10 minutes of its run on 8 cores.
 
 `make ring-check` runs `haa::checkrings` and `haa::checkplacement` on
 build/mag/dac16. The rings and the boxes they must close around come from the
