@@ -155,24 +155,36 @@ test noise-across-outputs {1 kOhm from outp to outn reads twice its thermal nois
     within $found in_na [expr {2 * [thermal 1e3]}] 0.001
 } -result ok
 
-# Each resistor reaches ground through a conductance of 1 kS that a drive
-# closes at one code only: dl is high at code 0 and dbh at code 16. Open, the
-# conductance is zero and the resistor's noise stays in its own loop. The
-# megohm on outn keeps code 8 above zero.
-proc coded {low high} {
-    list {*}$::reference \
-        "Rlow outp xlow $low" {Blow xlow 0 I = v(xlow) * (v(dl) > 0.9 ? 1e3 : 0)} \
-        "Rhigh outp xhigh $high" {Bhigh xhigh 0 I = v(xhigh) * (v(dbh) > 0.9 ? 1e3 : 0)} \
-        {Rfloor outn 0 1meg}
+# Each resistor reaches ground through a conductance of 1 kS that the drives
+# close at one code only: dl is high at code 0, dbl and dh both at code 8, and
+# dbh at code 16. Open, the conductance is zero and the resistor's noise
+# stays in its own loop. The megohm on outn keeps every code above zero, and
+# an empty value leaves its part out.
+proc coded {low middle high {floor 1meg}} {
+    set lines $::reference
+    foreach name {low middle high} value [list $low $middle $high] closed {
+        {v(dl) > 0.9} {v(dbl) > 0.9 && v(dh) > 0.9} {v(dbh) > 0.9}
+    } {
+        if {$value ne ""} {
+            lappend lines "R$name outp x$name $value" "B$name x$name 0 I = v(x$name) * ($closed ? 1e3 : 0)"
+        }
+    }
+    if {$floor ne ""} {
+        lappend lines "Rfloor outn 0 $floor"
+    }
+    return $lines
 }
 
-foreach {low high worst} {1k 4k in0_na 4k 1k in16_na} {
-    test noise-worst-$worst "$low at code 0 and $high at code 16 report the noisier code" -body {
-        set found [spice noise-worst-$worst [swapped noise [coded $low $high]]]
+foreach {low middle high worst} {1k 4k 4k in0_na 4k 1k 4k in8_na 4k 4k 1k in16_na} {
+    test noise-worst-$worst "$low, $middle and $high at codes 0, 8 and 16 report the noisiest code" -body {
+        set found [spice noise-worst-$worst [swapped noise [coded $low $middle $high]]]
         set hand [expr {sqrt([thermal 1e3] ** 2 + [thermal 1e6] ** 2)}]
-        list [within $found $worst $hand 0.001] [within $found in_na $hand 0.001] \
-            [within $found in8_na [thermal 1e6] 0.001]
-    } -result {ok ok ok}
+        set other [expr {sqrt([thermal 4e3] ** 2 + [thermal 1e6] ** 2)}]
+        set quiet [lmap key {in0_na in8_na in16_na} {
+            expr {$key eq $worst ? [continue] : [within $found $key $other 0.001]}
+        }]
+        list [within $found $worst $hand 0.001] [within $found in_na $hand 0.001] {*}$quiet
+    } -result {ok ok ok ok}
 }
 
 proc noisewithheld {found} {
@@ -181,8 +193,7 @@ proc noisewithheld {found} {
 }
 
 test noise-silent-code {a code with no noise source withholds the figure} -body {
-    set lines [lrange [coded 1k 4k] 0 end-1]
-    noisewithheld [spice noise-silent-code [swapped noise $lines]]
+    noisewithheld [spice noise-silent-code [swapped noise [coded 1k "" 4k ""]]]
 } -result {1 0}
 
 test noise-no-input {a reference without an ac value stops the analysis and gives no figure} -body {
