@@ -359,29 +359,32 @@ positive figure withholds the result.
      - 61.73
      - 4.00
 
-The row is missed by a factor of 2.4 to 2.5 at every point. Every cell copies the
-noise of vbias, so at codes 0 and 16 the 16 copies add coherently in the
-differential output, while at code 8 eight of them go to each side and
-cancel. What remains at code 8 is the cells' own noise. ``ubias`` takes the
-reference into an NMOS diode and pulls 10 uA out of the replica with an NMOS
-mirror, and the noise of the NMOS diode and mirror enters vbias directly.
-By the hand estimate below, the replica's own channel noise is about 0.9 nA
-of the 3.79 nA that each cell copies, so the NMOS side gives about 95 % of
-the noise power at codes 0 and 16. The row stays on signoff/pending until the bias is redesigned without a
-mirror in the noise path.
+The row is missed by a factor of 2.4 to 2.5 at every point. Every cell
+copies the noise of vbias, so at codes 0 and 16 the 16 copies add coherently
+in the differential output, while at code 8 eight of them go to each side
+and cancel. What remains at code 8 is the cells' own noise. ``ubias`` takes
+the reference into an NMOS diode and pulls 10 uA out of the replica with an
+NMOS mirror, and the noise of the NMOS diode and mirror enters vbias
+directly. By the hand estimate below, the replica's own channel noise is
+about 0.9 nA of the 3.79 nA that each cell copies, so the NMOS side gives
+about 95 % of the noise power at codes 0 and 16. The row stays on
+signoff/pending until the bias is redesigned without a mirror in the noise
+path.
 
 Two hand checks run in the unit tests on the schematic netlists at tt,
 27 C. At code 8 the bench gives 3.750 nA, against 3.460 nA from the channel
 noise 4 k T (2/3) (gm + gmbs) of the 64 source quarters at their operating
-points (test noise-hand-code8, which allows 25 %). Flicker noise and the
-cascodes make up the 8 % difference. At code 16 it gives 60.83 nA. The
+points (test noise-hand-code8, which allows 25 %). The density at 1 MHz is
+3.45 pA/sqrt(Hz), which over the band gives 3.64 nA, so flicker noise adds
+about 3 %, and the other 5 % lies between the long-channel estimate and the
+kit's noise model. At code 16 it gives 60.83 nA. The
 replica's four quarters have a gm of 48.8 uS and vbias carries 77.7 uV rms,
 so each cell copies 3.79 nA, and 16 coherent copies added in power to the
 3.75 nA of code 8 give 60.80 nA (test noise-hand-code16, which allows 5 %).
 With ideal elements in place of the array, 1 kOhm from ``outp`` to ground
 reads its thermal noise within 0.1 %, 1 kOhm from ``outp`` to ``outn``
-twice that, and the worst code is found whichever of codes 0 and 16 is the
-noisier.
+twice that, and the worst code is found whichever of codes 0, 8 and 16 is
+the noisiest.
 
 Sign-off items
 --------------
