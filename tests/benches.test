@@ -196,6 +196,12 @@ test noise-silent-code {a code with no noise source withholds the figure} -body 
     noisewithheld [spice noise-silent-code [swapped noise [coded 1k "" 4k ""]]]
 } -result {1 0}
 
+# A negative resistance has a negative noise power, which ngspice integrates
+# to nan.
+test noise-nan {a noise output of nan withholds the figure} -body {
+    noisewithheld [spice noise-nan [swapped noise [list {*}$reference {Rn outp 0 -1k}]]]
+} -result {1 0}
+
 test noise-no-input {a reference without an ac value stops the analysis and gives no figure} -body {
     noisewithheld [spice noise-no-input [swapped noise {{Iref vdd iref 10u} {Rref iref 0 10k} {Rn outp 0 1k}}]]
 } -result {1 0}
@@ -246,8 +252,8 @@ proc schematicnoise {} {
 }
 
 # At code 8 the bias noise cancels and each source quarter adds its channel
-# noise 4 k T (2/3) n gm, with n gm = gm + gmbs in saturation; flicker noise
-# and the cascodes add the few percent that the tolerance allows.
+# noise 4 k T (2/3) n gm, with n gm = gm + gmbs in saturation. The bench
+# reads about 8 % more, of which flicker noise is about 3 %.
 test noise-hand-code8 {code 8 against the thermal noise of the 64 source quarters} -body {
     set found [schematicnoise]
     set kt [expr {1.380649e-23 * 300.15}]
