@@ -359,7 +359,10 @@ positive figure withholds the result.
      - 61.73
      - 4.00
 
-The row is missed by a factor of 2.4 to 2.5 at every point. Every cell
+The design review gave 59 nA at code 16 (tt, 27 C). The bench with a
+decade sweep of 20 points, which ends at 1 MHz, gives 59.20 nA there, and
+60.85 nA over the whole band. The row is missed by a factor of 2.4 to 2.5
+at every point. Every cell
 copies the noise of vbias, so at codes 0 and 16 the 16 copies add coherently
 in the differential output, while at code 8 eight of them go to each side
 and cancel. What remains at code 8 is the cells' own noise. ``ubias`` takes
