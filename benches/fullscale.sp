@@ -2,7 +2,7 @@ dac16 full scale, all 16 cells steered to outp
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Iref vdd iref 10u
+Iref iref 0 10u
 
 * d low steers a cell to outp
 Xdac vdd vss iref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd outp outn dac16
@@ -15,7 +15,7 @@ let i_fs = i(vp) * 1e6
 let i_off = i(vn) * 1e6
 echo "i_fs_ua = $&i_fs"
 echo "i_outn_ua = $&i_off"
-echo "vbias_v = $&v(xdac.vbias)"
+echo "vbias_v = $&v(iref)"
 echo "vcasc_v = $&v(xdac.vcasc)"
 .endc
 

@@ -2,7 +2,7 @@ dac16 with mismatch: every cell alone, then every code
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Iref vdd iref 10u
+Iref iref 0 10u
 Vp outp 0 0.9
 Vn outn 0 0.9
 

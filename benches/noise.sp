@@ -3,7 +3,7 @@ dac16 differential output current noise at codes 0, 8 and 16
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 * the ac value only names the input of the noise analysis; an ideal source adds no noise
-Iref vdd iref dc 10u ac 1
+Iref iref 0 dc 10u ac 1
 Vp outp 0 0.9
 Vn outn 0 0.9
 

@@ -2,9 +2,9 @@ dac16 unit cell output resistance
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Iref vdd iref 10u
-Xbias vdd vss iref vbias vcasc ubias
-Xcell vdd vbias vcasc vss vdd outp outn ucell
+Iref iref 0 10u
+Xbias vdd vss iref vcasc ubias
+Xcell vdd iref vcasc vss vdd outp outn ucell
 Vp outp 0 dc 0.9 ac 1
 Vn outn 0 0.9
 
@@ -18,7 +18,7 @@ echo "vsd_src_v = $&vsd_src"
 echo "vsd_casc_v = $&vsd_casc"
 echo "vsd_sw_v = $&vsd_sw"
 echo "vcasc_v = $&v(vcasc)"
-echo "vbias_v = $&v(vbias)"
+echo "vbias_v = $&v(iref)"
 echo "i_cell_ua = $&i_cell"
 
 ac lin 1 1k 1k

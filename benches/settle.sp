@@ -8,18 +8,18 @@ Vd d 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 17n 0 17.1n {vdd})
 Vdb db 0 pwl(0 0 2n 0 2.1n {vdd} 17n {vdd} 17.1n 0)
 
 * outputs held by ideal sources
-Iref vdd iref 10u
-Xbias vdd vss iref vbias vcasc ubias
-Xcell vdd vbias vcasc d db outp outn ucell
+Iref iref 0 10u
+Xbias vdd vss iref vcasc ubias
+Xcell vdd iref vcasc d db outp outn ucell
 Vp outp 0 0.9
 Vn outn 0 0.9
 Cp outp 0 200f
 Cn outn 0 200f
 
 * virtual ground behind 1 kOhm
-Iref2 vdd iref2 10u
-Xbias2 vdd vss iref2 vbias2 vcasc2 ubias
-Xcell2 vdd vbias2 vcasc2 d db outp2 outn2 ucell
+Iref2 iref2 0 10u
+Xbias2 vdd vss iref2 vcasc2 ubias
+Xcell2 vdd iref2 vcasc2 d db outp2 outn2 ucell
 Rp outp2 vgp 1k
 Rn outn2 vgn 1k
 Vp2 vgp 0 0.9

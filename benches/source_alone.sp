@@ -2,12 +2,12 @@ dac16 cell source alone, output resistance and gm/I
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Iref vdd iref 10u
-Xbias vdd vss iref vbias vcasc ubias
+Iref iref 0 10u
+Xbias vdd vss iref vcasc ubias
 
 * cell source, four 3/6 quarters on the ubias gate
 * Vg is 0 V at the operating point and carries the gate step for gm
-Vg g vbias 0
+Vg g iref 0
 XM1 d g vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
 XM2 d g vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
 XM3 d g vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
@@ -34,7 +34,7 @@ let i_src = i(vd) * 1e6
 let i_short = i(vds) * 1e6
 let gmid_src = @m.xm1.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xm1.msky130_fd_pr__pfet_01v8[id])
 let gmid_short = @m.xs1.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xs1.msky130_fd_pr__pfet_01v8[id])
-echo "vbias_v = $&v(vbias)"
+echo "vbias_v = $&v(iref)"
 echo "vgshort_v = $&v(gshort)"
 echo "i_src_ua = $&i_src"
 echo "i_short_ua = $&i_short"

@@ -1,19 +1,15 @@
 * ubias, written by layout/ubias.tcl from its parameters
-.subckt ubias vdd vss iref vbias vcasc
-XMr1_1 ar vbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
-XMr2_1 ar vbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
-XMr3_1 ar vbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
-XMr4_1 ar vbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
-XMrc1 vbias vcasc ar ar sky130_fd_pr__pfet_01v8 w=4 l=0.5
-XMrc2 vbias vcasc ar ar sky130_fd_pr__pfet_01v8 w=4 l=0.5
-XMw1 vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=5
-XMref_1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4
-XMref_2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4
-XMref_3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4
-XMref_4 iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4
-XMvbias_1 vbias iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4
-XMvbias_2 vbias iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4
-XMvbias_3 vbias iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4
-XMvbias_4 vbias iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4
-XMvcasc_1 vcasc iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4
+.subckt ubias vdd vss iref vcasc
+XMr1_1 ar iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
+XMr2_1 ar iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
+XMr3_1 ar iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
+XMr4_1 ar iref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6
+XMrc1 iref vcasc ar ar sky130_fd_pr__pfet_01v8 w=4 l=0.5
+XMrc2 iref vcasc ar ar sky130_fd_pr__pfet_01v8 w=4 l=0.5
+XMw1 vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4.5
+XMx1 nb iref vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=7
+XMref_1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
+XMref_2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
+XMvcasc_1 vcasc nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
+XMvcasc_2 vcasc nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
 .ends ubias

@@ -8,7 +8,7 @@ if {![info exists name]} {
 
 haa::parts {
     haa::cell -src $sizes(src) -casc $sizes(casc) -sw $sizes(sw) -name ucell
-    haa::bias -casc $sizes(casc) -weak $sizes(weak) -mirror $sizes(mirror) -fingers $sizes(fingers) -name ${name}_bias
+    haa::bias -casc $sizes(casc) -weak $sizes(weak) -copy $sizes(copy) -mirror $sizes(mirror) -fingers $sizes(fingers) -name ${name}_bias
 }
 set n 16
 set array [haa::array -cell ucell -n $n -place $place -dummies 1 -name $name]
@@ -125,9 +125,9 @@ foreach net {d db} {
     }
 }
 lappend ports outp outn
-set lines [list "Xbias vdd vss iref vbias vcasc ubias"]
+set lines [list "Xbias vdd vss iref vcasc ubias"]
 for {set i 1} {$i <= $n} {incr i} {
-    lappend lines "X$i vdd vbias vcasc d$i db$i outp outn ucell"
+    lappend lines "X$i vdd iref vcasc d$i db$i outp outn ucell"
 }
 haa::writenetlist $name "layout/$name.tcl" $ports $lines
 finish $name

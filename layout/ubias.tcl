@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 haa::parts {
-    haa::bias -casc $sizes(casc) -weak $sizes(weak) -mirror $sizes(mirror) -fingers $sizes(fingers) -name ubias_core
+    haa::bias -casc $sizes(casc) -weak $sizes(weak) -copy $sizes(copy) -mirror $sizes(mirror) -fingers $sizes(fingers) -name ubias_core
     haa::unit pfet_01v8 {*}[haa::unitargs $sizes(src)] -name ubias_src
 }
 
@@ -30,7 +30,7 @@ foreach rail [list $arail $brail] net {ar vbias} {
 
 # ports
 haa::pin vdd m1 {*}[dict get $column vdd] 1
-foreach {port layer index} {vss m1 2 iref m3 3 vbias m2 4 vcasc m2 5} {
+foreach {port layer index} {vss m1 2 iref m3 3 vcasc m2 4} {
     set b [dict get $p $port]
     haa::rect $layer {*}$b
     haa::pin $port $layer {*}$b $index
@@ -41,7 +41,7 @@ set model sky130_fd_pr__pfet_01v8
 set lines {}
 for {set i 1} {$i <= 4} {incr i} {
     for {set f 1} {$f <= [dict get $sizes(src) nf]} {incr f} {
-        lappend lines [haa::fetline Mr${i}_$f ar vbias vdd vdd $model [dict get $sizes(src) w] [dict get $sizes(src) l]]
+        lappend lines [haa::fetline Mr${i}_$f ar iref vdd vdd $model [dict get $sizes(src) w] [dict get $sizes(src) l]]
     }
 }
 set in [open [file join $haa::netdir parts ubias_core.spice]]
@@ -51,5 +51,5 @@ foreach line [split [read $in] \n] {
     }
 }
 close $in
-haa::writenetlist ubias "layout/ubias.tcl" {vdd vss iref vbias vcasc} $lines
+haa::writenetlist ubias "layout/ubias.tcl" {vdd vss iref vcasc} $lines
 finish ubias

@@ -124,30 +124,40 @@ test array-small {a 4-cell array draws and writes a 6 x 6 placement table} -setu
 
 # haa::bias
 
-set bias {-casc {w 4 l 0.5 nf 2} -weak {w 1 l 5} -mirror {w 8 l 4} -fingers {vcasc 1 vbias 4 ref 4}}
+set bias {-casc {w 4 l 0.5 nf 2} -weak {w 1 l 4.5} -copy {w 3.5 l 7} -mirror {w 8 l 0.5} -fingers {vcasc 2 ref 2}}
 
-test bias-fingers-missing {a mirror without the fingers of one branch stops} -body {
-    refused {haa::bias {*}[dict replace $bias -fingers {vbias 4 ref 4}] -name bad_bias}
-} -match glob -result {*-fingers "vbias 4 ref 4" must give the fingers of ref, vbias and vcasc*}
+test bias-fingers-missing {a vcasc branch without the fingers of its diode stops} -body {
+    refused {haa::bias {*}[dict replace $bias -fingers {vcasc 2}] -name bad_bias}
+} -match glob -result {*-fingers "vcasc 2" must give the fingers of ref and vcasc*}
+
+test bias-fingers-old {the fingers of the former vbias mirror branch are refused} -body {
+    refused {haa::bias {*}[dict replace $bias -fingers {vcasc 1 vbias 4 ref 4}] -name bad_bias}
+} -match glob -result {*-fingers "vcasc 1 vbias 4 ref 4" must give the fingers of ref and vcasc*}
 
 test bias-fingers-zero {a branch without fingers stops} -body {
-    refused {haa::bias {*}[dict replace $bias -fingers {vcasc 0 vbias 4 ref 4}] -name bad_bias}
+    refused {haa::bias {*}[dict replace $bias -fingers {vcasc 0 ref 2}] -name bad_bias}
 } -match glob -result {*-fingers vcasc "0" must be a whole number of at least 1*}
 
-test bias-short-mirror {a mirror just under the kit's minimum length stops} -body {
+test bias-short-mirror {an nmos just under the kit's minimum length stops} -body {
     refused {haa::bias {*}[dict replace $bias -mirror {w 8 l 0.145}] -name bad_bias}
 } -match glob -result {*-mirror l 0.145 is under the kit's minimum 0.15 for nfet_01v8*}
+
+test bias-no-copy {a bias without the pfet that feeds the vcasc branch stops} -body {
+    refused {haa::bias {*}[dict remove $bias -copy] -name bad_bias}
+} -match glob -result {*-copy needs its w*}
 
 test bias-unknown-option {an unknown option stops and names it} -body {
     refused {haa::bias {*}$bias -sink {w 1 l 1} -name bad_bias}
 } -match glob -result {*unknown option "-sink"*}
 
-test bias-netlist {the bias netlist lists the replica cascode, the diode and nine mirror fingers} -body {
+test bias-netlist {the replica cascode ends on iref, and the copy feeds the nmos diode and the vcasc sink} -body {
     haa::bias {*}$bias -name net_bias
     set in [open [file join $haa::netdir net_bias.spice]]
     set text [read $in]
     close $in
-    list [regexp -all -line {^XMrc\d vbias vcasc ar ar sky130_fd_pr__pfet_01v8 w=4 l=0.5$} $text] \
-        [regexp -all -line {^XM(ref|vbias|vcasc)_\d \S+ iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4$} $text] \
-        [regexp -line {^\.subckt net_bias vdd vss iref vbias vcasc ar$} $text]
-} -result {2 9 1}
+    list [regexp -all -line {^XMrc\d iref vcasc ar ar sky130_fd_pr__pfet_01v8 w=4 l=0.5$} $text] \
+        [regexp -all -line {^XMx\d nb iref vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=7$} $text] \
+        [regexp -all -line {^XMref_\d nb nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5$} $text] \
+        [regexp -all -line {^XMvcasc_\d vcasc nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5$} $text] \
+        [regexp -line {^\.subckt net_bias vdd vss iref vcasc ar$} $text]
+} -result {2 1 2 2 1}

@@ -60,7 +60,7 @@ test rout-no-cell {a floating output gives no figure} -body {
 
 test rout-undefined {an undefined cell gives no figure} -body {
     positive [spice rout-undefined [swapped rout {
-        {Xcell vdd vbias vcasc vss vdd outp outn ucell}}]] {rout_ac_mohm rout_dc_mohm}
+        {Xcell vdd iref vcasc vss vdd outp outn ucell}}]] {rout_ac_mohm rout_dc_mohm}
 } -result {}
 
 # settle
@@ -129,7 +129,7 @@ test settle-no-cell {no current at all is refused} -body {
 
 test settle-undefined {an undefined cell gives no figure} -body {
     dict exists [spice settle-undefined [swapped settle {
-        {Xcell vdd vbias vcasc d db outp outn ucell}}]] t_settle_ns
+        {Xcell vdd iref vcasc d db outp outn ucell}}]] t_settle_ns
 } -result 0
 
 # noise
@@ -141,7 +141,7 @@ proc thermal {resistance} {
 
 # The reference needs a load once the array is gone, and its ac value names
 # the input of the noise analysis.
-set reference {{Iref vdd iref dc 10u ac 1} {Rref iref 0 10k}}
+set reference {{Iref iref 0 dc 10u ac 1} {Rref iref 0 10k}}
 
 test noise-resistor {1 kOhm from outp to ground reads its thermal noise at every code} -body {
     set found [spice noise-resistor [swapped noise [list {*}$reference {Rn outp 0 1k}]]]
@@ -203,7 +203,7 @@ test noise-nan {a noise output of nan withholds the figure} -body {
 } -result {1 0}
 
 test noise-no-input {a reference without an ac value stops the analysis and gives no figure} -body {
-    noisewithheld [spice noise-no-input [swapped noise {{Iref vdd iref 10u} {Rref iref 0 10k} {Rn outp 0 1k}}]]
+    noisewithheld [spice noise-no-input [swapped noise {{Iref iref 0 10u} {Rref iref 0 10k} {Rn outp 0 1k}}]]
 } -result {1 0}
 
 test noise-undefined {an undefined array gives no figure} -body {
@@ -212,7 +212,7 @@ test noise-undefined {an undefined array gives no figure} -body {
 } -result 0
 
 # The bench on the schematic netlists at tt, 27 C, with the operating point of
-# every source quarter and the noise of vbias printed after its own figures.
+# every source quarter and the noise of iref printed after its own figures.
 proc schematicnoise {} {
     if {[info exists ::schematicfound]} {
         return $::schematicfound
@@ -231,8 +231,8 @@ proc schematicnoise {} {
         "let gm_replica = [join [lmap device $replica {expr {"$device\[gm\]"}}] { + }]" \
         {echo "gm_cells = $&gm_cells"} {echo "gm_replica = $&gm_replica"} \
         {destroy all} \
-        {noise v(xdac.vbias) iref lin 200 1k 1.11meg} \
-        {echo "vn_vbias = $&onoise_total"}]
+        {noise v(iref) iref lin 200 1k 1.11meg} \
+        {echo "vn_iref = $&onoise_total"}]
     set deck [list "dac16 noise on the schematic" ".lib $library tt" \
         ".include [file join $::root cells ubias.spice]" \
         ".include [file join $::root cells ucell.spice]" \
@@ -261,10 +261,10 @@ test noise-hand-code8 {code 8 against the thermal noise of the 64 source quarter
     within $found in8_na $hand 0.25
 } -result ok
 
-# At code 16 every cell copies the replica's noise current gm vn(vbias), so
+# At code 16 every cell copies the replica's noise current gm vn(iref), so
 # 16 of them add coherently on top of the cells' own noise of code 8.
 test noise-hand-code16 {code 16 against 16 copies of the replica's noise} -body {
     set found [schematicnoise]
-    set copied [expr {16 * [dict get $found gm_replica] * [dict get $found vn_vbias] * 1e9}]
+    set copied [expr {16 * [dict get $found gm_replica] * [dict get $found vn_iref] * 1e9}]
     within $found in16_na [expr {sqrt($copied ** 2 + [dict get $found in8_na] ** 2)}] 0.05
 } -result ok

@@ -6,7 +6,8 @@ set smallsizes {
     casc {w 4 l 0.5 nf 1 dummy 0}
     sw {w 2 l 0.15 nf 1 dummy 0}
     weak {w 1 l 5 nf 1 dummy 0}
-    fingers {vcasc 1 vbias 4 ref 4}
+    copy {w 3.5 l 7 nf 1 dummy 0}
+    fingers {vcasc 2 ref 2}
 }
 
 proc classified {name} {
@@ -26,7 +27,7 @@ test inl-read {ports, X lines with their continuation, and no R or C} -body {
     set x3 [lsearch -inline -index 1 [dict get $subckt devices] X3]
     list [dict get $subckt ports] [llength [dict get $subckt devices]] \
         [dict get $x3 nodes] [dict get $x3 params]
-} -result {{vdd vss iref d1 d2 db1 db2 outp outn} 25 {x1_a vbias vdd vdd} {w 3 l 6}}
+} -result {{vdd vss iref d1 d2 db1 db2 outp outn} 26 {x1_a iref vdd vdd} {w 3 l 6}}
 
 test inl-read-missing {a missing netlist stops} -body {
     haa::readsubckt inl [file join $cases no_such.spice] tiny
@@ -50,7 +51,7 @@ test inl-classify {every pfet of the small array in its class, drain and source 
     set classes [classified inl_small]
     list [dict get $classes quarters] [dict get $classes replica] [dict get $classes dummy] \
         [dict get $classes heads] [dict get $classes bias]
-} -result {{1 {X1 X2 X3 X4} 2 {X5 X6 X7 X8}} {X9 X10 X11 X12} {X13 X14 X15 X16} {1 {X17 X18 X19} 2 {X20 X21 X22}} {X23 X24}}
+} -result {{1 {X1 X2 X3 X4} 2 {X5 X6 X7 X8}} {X9 X10 X11 X12} {X13 X14 X15 X16} {1 {X17 X18 X19} 2 {X20 X21 X22}} {X23 X24 X25}}
 
 test inl-classify-delvto {a delvto on the instance line stops} -body {
     classified inl_delvto
@@ -58,7 +59,7 @@ test inl-classify-delvto {a delvto on the instance line stops} -body {
 
 test inl-classify-unknown {a finger with an unknown drain net stops} -body {
     classified inl_unknown
-} -returnCodes error -match glob -result {inl: X7 (x2_b, vbias, vdd, vdd; w=3 l=6) fits no class of the array}
+} -returnCodes error -match glob -result {inl: X7 (x2_b, iref, vdd, vdd; w=3 l=6) fits no class of the array}
 
 test inl-classify-count {a cell with three quarters stops} -body {
     classified inl_three

@@ -1,8 +1,9 @@
 namespace import ::tcltest::*
 
 # Sizes of the source and cascode lines of a netlist, as sorted lists of
-# "w l", one entry a finger. The source has its gate on vbias and its source
-# on vdd; the cascode has its gate on vcasc and its source off vdd.
+# "w l", one entry a finger. A cascode has its gate on vcasc and its source
+# off vdd. A source finger runs from vdd to the source of a cascode, so the
+# pfet that feeds the vcasc branch of ubias is not one.
 proc stack_sizes {path} {
     if {![file readable $path]} {
         error "no netlist $path"
@@ -10,17 +11,28 @@ proc stack_sizes {path} {
     set in [open $path]
     set text [read $in]
     close $in
-    set sizes [dict create src {} casc {}]
+    set devices {}
     foreach line [split $text \n] {
         if {![string match -nocase X* $line]} continue
         if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__[pn]fet_01v8 w=(\S+) l=(\S+)$} $line - d g s b w l]
             || ![string is double -strict $w] || ![string is double -strict $l]} {
             error "$path: unread device line \"$line\""
         }
-        if {$g eq "vbias" && $s eq "vdd"} {
-            dict lappend sizes src "$w $l"
-        } elseif {$g eq "vcasc" && $s ne "vdd"} {
-            dict lappend sizes casc "$w $l"
+        lappend devices [list $d $g $s "$w $l"]
+    }
+    set sizes [dict create casc {} src {}]
+    set nodes {}
+    foreach device $devices {
+        lassign $device d g s size
+        if {$g eq "vcasc" && $s ne "vdd"} {
+            dict lappend sizes casc $size
+            lappend nodes $s
+        }
+    }
+    foreach device $devices {
+        lassign $device d g s size
+        if {$s eq "vdd" && $d in $nodes} {
+            dict lappend sizes src $size
         }
     }
     dict for {role list} $sizes {
@@ -63,7 +75,7 @@ test replica-cell-wider {a cell source wider than the replica is found, the othe
 
 test replica-garbled {a device line without its sizes stops} -body {
     replica_differences [file join $committed ucell.spice] [file join $cases ubias_garbled.spice]
-} -returnCodes error -match glob -result {*unread device line "XMrc2 vbias vcasc ar ar sky130_fd_pr__pfet_01v8 w=4"}
+} -returnCodes error -match glob -result {*unread device line "XMrc2 iref vcasc ar ar sky130_fd_pr__pfet_01v8 w=4"}
 
 test replica-missing {a missing netlist stops} -body {
     replica_differences [file join $committed ucell.spice] [file join $cases no_such.spice]

@@ -1,20 +1,28 @@
-# The bias of a current-cell array without its replica source: the replica
-# cascode, the vcasc diode and the NMOS mirror in one row, with three m2
-# rails on the left (ar, vbias, vcasc) where the replica quarters join. The
-# caller draws the quarters, beside the rails or on the array's ring.
+# The bias of a current-cell array without its replica source. The replica's
+# diode node is the reference input iref: the reference current is drawn out
+# of it, so no device stands between the reference and the sources' gates.
+# vcasc has a branch of its own: a pfet on iref (-copy) copies about one
+# quarter's current into an NMOS diode, whose sink (-mirror, -fingers) pulls
+# the current of the weak vcasc diode (-weak). The copy is drawn at a length
+# of its own, so the placement checks never take it for a source quarter. The replica cascode and the vcasc diode
+# stand in one column, the copy beside them and the NMOS pair in a row, with
+# three m2 rails on the left (ar, iref, vcasc) where the replica quarters
+# join. The caller draws the quarters, beside the rails or on the array's ring.
 proc haa::bias {args} {
     variable pins
     set command haa::bias
-    set o [options $command {casc "" weak "" mirror "" fingers "" name bias} $args]
+    set o [options $command {casc "" weak "" copy "" mirror "" fingers "" name bias} $args]
     set casc [celldevice $command -casc [dict get $o casc] {w "" l "" nf 2 dummy 1}]
     set weak [celldevice $command -weak [dict get $o weak] {w "" l "" nf 1 dummy 0}]
+    set copy [celldevice $command -copy [dict get $o copy] {w "" l "" nf 1 dummy 0}]
     set mirror [celldevice $command -mirror [dict get $o mirror] {w "" l "" nf 1 dummy 0}]
     checksize $command -casc pfet_01v8 $casc
     checksize $command -weak pfet_01v8 $weak
+    checksize $command -copy pfet_01v8 $copy
     checksize $command -mirror nfet_01v8 $mirror
     set fingers [dict get $o fingers]
-    if {[lsort [dict keys $fingers]] ne {ref vbias vcasc}} {
-        error "$command: -fingers \"$fingers\" must give the fingers of ref, vbias and vcasc"
+    if {[llength $fingers] % 2 != 0 || [lsort [dict keys $fingers]] ne {ref vcasc}} {
+        error "$command: -fingers \"$fingers\" must give the fingers of ref and vcasc"
     }
     dict for {role nf} $fingers {
         count $command "-fingers $role" $nf
@@ -24,6 +32,7 @@ proc haa::bias {args} {
     parts {
         unit pfet_01v8 {*}[unitargs $casc] -name ${name}_casc
         unit pfet_01v8 {*}[unitargs $weak] -name ${name}_weak
+        unit pfet_01v8 {*}[unitargs $copy] -name ${name}_copy
         dict for {role nf} $fingers {
             unit nfet_01v8 -w [dict get $mirror w] -l [dict get $mirror l] -nf $nf -dummy [dict get $mirror dummy] -name ${name}_n$role
         }
@@ -66,11 +75,20 @@ proc haa::bias {args} {
     set high $by2
     set cright [expr {max($cright, $bx2 + 0.3)}]
 
-    # nmos mirror in a row on one vss bar, gates on an iref line above
-    set x [expr {$cright + 3.5}]
+    # quarter-current copy beside the column, its source bar level with
+    # that of the vcasc diode and its well 1.27 um clear of theirs
+    set q $pins(${name}_copy)
+    set qx [snapped [expr {$cright + 1.6 - [lindex [dict get $q bbox] 0]}]]
+    set p [place ${name}_copy $qx $wy]
+    rect m1 [lindex $vddpin 0] [lindex $vddpin 1] [lindex [dict get $p s] 2] [lindex $vddpin 3]
+    set copied $p
+    set qright [expr {[lindex [dict get $p bbox] 2] + 0.3}]
+
+    # nmos diode and sink in a row on one vss bar, gates on an nb line above
+    set x [expr {$qright + 3.5}]
     set floor 0
     set units {}
-    foreach role {vcasc vbias ref} {
+    foreach role {vcasc ref} {
         set u $pins(${name}_n$role)
         set x [expr {$x - [lindex [dict get $u b] 0]}]
         set p [place ${name}_n$role $x 0]
@@ -78,14 +96,15 @@ proc haa::bias {args} {
         set x [expr {$x + [lindex [dict get $u g] 2] + 0.7}]
         set floor [expr {min($floor, [lindex [dict get $p b] 1])}]
     }
-    set top 0
+    set ntop 0
     dict for {role p} $units {
         lassign [dict get $p b] bx1 by1 bx2 by2
         lassign [dict get $p s] sx1 sy1 sx2 sy2
         rect m1 $bx1 $sy1 $sx2 $sy2
         rect m1 $bx1 $floor $bx2 $by1
-        set top [expr {max($top, [lindex [dict get $p d] 3])}]
+        set ntop [expr {max($ntop, [lindex [dict get $p d] 3])}]
     }
+    set top [expr {max($ntop, [lindex [dict get $copied d] 3])}]
     set first [dict get $units vcasc]
     set last [dict get $units ref]
     set nleft [lindex [dict get $first b] 0]
@@ -93,34 +112,51 @@ proc haa::bias {args} {
     rect m1 $nleft $floor $nright [expr {$floor + 0.3}]
     set vsspin [list $nleft $floor $nright [expr {$floor + 0.3}]]
 
-    set levels [dict create iref [expr {$top + 0.8}] vcasc [expr {$top + 1.6}] vbias [expr {$top + 2.4}]]
-    set irefxs {}
+    set levels [dict create nb [expr {$top + 0.8}] vcasc [expr {$top + 1.6}] vbias [expr {$top + 2.4}]]
+    set nbxs {}
     dict for {role p} $units {
         lassign [centre [dict get $p g]] gx gy
         via1 $gx $gy
-        rect m2 [expr {$gx - 0.16}] $gy [expr {$gx + 0.16}] [dict get $levels iref]
-        via2 $gx [dict get $levels iref]
-        lappend irefxs $gx
+        rect m2 [expr {$gx - 0.16}] $gy [expr {$gx + 0.16}] [dict get $levels nb]
+        via2 $gx [dict get $levels nb]
+        lappend nbxs $gx
         lassign [dict get $p d] dx1 dy1 dx2 dy2
         set dx [snapped [expr {$dx1 + 0.4}]]
         set dy [snapped [expr {($dy1 + $dy2) / 2.0}]]
         via1 $dx $dy
-        set net [expr {$role eq "ref" ? "iref" : $role}]
+        set net [expr {$role eq "ref" ? "nb" : "vcasc"}]
         set level [dict get $levels $net]
         rect m2 [expr {$dx - 0.16}] $dy [expr {$dx + 0.16}] $level
         via2 $dx $level
-        if {$net eq "iref"} {
-            lappend irefxs $dx
+        if {$net eq "nb"} {
+            lappend nbxs $dx
         } else {
-            set rx [dict get $rails $net]
+            set rx [dict get $rails vcasc]
             rect m3 [expr {$rx - 0.09}] [expr {$level - 0.15}] [expr {$dx + 0.25}] [expr {$level + 0.15}]
             via2 [expr {$rx + 0.16}] $level
-            set high [expr {max($high, $level + 0.25)}]
         }
     }
-    set iref [dict get $levels iref]
-    rect m3 [expr {[tcl::mathfunc::min {*}$irefxs] - 0.25}] [expr {$iref - 0.15}] \
-        [expr {[tcl::mathfunc::max {*}$irefxs] + 0.25}] [expr {$iref + 0.15}]
+
+    # the copy's drain onto the nb line, its gate up to the iref line
+    lassign [dict get $copied d] dx1 dy1 dx2 dy2
+    set dx [snapped [expr {$dx1 + 0.4}]]
+    set dy [snapped [expr {($dy1 + $dy2) / 2.0}]]
+    via1 $dx $dy
+    rect m2 [expr {$dx - 0.16}] $dy [expr {$dx + 0.16}] [dict get $levels nb]
+    via2 $dx [dict get $levels nb]
+    lappend nbxs $dx
+    set nb [dict get $levels nb]
+    rect m3 [expr {[tcl::mathfunc::min {*}$nbxs] - 0.25}] [expr {$nb - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$nbxs] + 0.25}] [expr {$nb + 0.15}]
+    lassign [centre [dict get $copied g]] gx gy
+    set level [dict get $levels vbias]
+    via1 $gx $gy
+    rect m2 [expr {$gx - 0.16}] $gy [expr {$gx + 0.16}] $level
+    via2 $gx $level
+    set rx [dict get $rails vbias]
+    via2 [expr {$rx + 0.16}] $level
+    rect m3 [expr {$rx - 0.09}] [expr {$level - 0.15}] $nright [expr {$level + 0.15}]
+    set high [expr {max($high, $level + 0.25)}]
 
     # rails
     set ports {}
@@ -128,13 +164,12 @@ proc haa::bias {args} {
         rect m2 $rx $low [expr {$rx + 0.32}] $high
         dict set ports $net [list $rx [expr {$high - 0.4}] [expr {$rx + 0.32}] $high]
     }
-    set ix [tcl::mathfunc::max {*}$irefxs]
-    dict set ports iref [list [expr {$ix - 0.25}] [expr {$iref - 0.15}] [expr {$ix + 0.25}] [expr {$iref + 0.15}]]
+    dict set ports iref [list [expr {$nright - 0.5}] [expr {$level - 0.15}] $nright [expr {$level + 0.15}]]
     dict set ports vss $vsspin
     dict set ports vdd $vddpin
-    dict set ports nmos [list [expr {$nleft - 0.3}] $floor $nright $top]
-    dict set ports bbox [list 0 $floor $nright [expr {max($high, $iref + 0.25)}]]
-    foreach {port layer} {ar m2 vcasc m2 vbias m2 iref m3 vss m1 vdd m1} {
+    dict set ports nmos [list [expr {$nleft - 0.3}] $floor $nright $ntop]
+    dict set ports bbox [list 0 $floor $nright $high]
+    foreach {port layer} {ar m2 vcasc m2 iref m3 vss m1 vdd m1} {
         pin $port $layer {*}[dict get $ports $port]
     }
     save $name
@@ -143,18 +178,21 @@ proc haa::bias {args} {
     set lines {}
     set model sky130_fd_pr__pfet_01v8
     for {set f 1} {$f <= [dict get $casc nf]} {incr f} {
-        lappend lines [fetline Mrc$f vbias vcasc ar ar $model [dict get $casc w] [dict get $casc l]]
+        lappend lines [fetline Mrc$f iref vcasc ar ar $model [dict get $casc w] [dict get $casc l]]
     }
     for {set f 1} {$f <= [dict get $weak nf]} {incr f} {
         lappend lines [fetline Mw$f vcasc vcasc vdd vdd $model [dict get $weak w] [dict get $weak l]]
     }
+    for {set f 1} {$f <= [dict get $copy nf]} {incr f} {
+        lappend lines [fetline Mx$f nb iref vdd vdd $model [dict get $copy w] [dict get $copy l]]
+    }
     set model sky130_fd_pr__nfet_01v8
-    foreach role {ref vbias vcasc} {
-        set drain [expr {$role eq "ref" ? "iref" : $role}]
+    foreach role {ref vcasc} {
+        set drain [expr {$role eq "ref" ? "nb" : "vcasc"}]
         for {set f 1} {$f <= [dict get $fingers $role]} {incr f} {
-            lappend lines [fetline M${role}_$f $drain iref vss vss $model [dict get $mirror w] [dict get $mirror l]]
+            lappend lines [fetline M${role}_$f $drain nb vss vss $model [dict get $mirror w] [dict get $mirror l]]
         }
     }
-    writenetlist $name "haa::bias [join $args]" {vdd vss iref vbias vcasc ar} $lines
+    writenetlist $name "haa::bias [join $args]" {vdd vss iref vcasc ar} $lines
     return $ports
 }

@@ -139,7 +139,7 @@ proc haa::testcircuit {title cell ports table header netlist vdd} {
 .include $header
 .include $netlist
 Vdd vdd 0 $vdd
-Iref vdd iref 10u
+Iref iref 0 10u
 Vp outp 0 0.9
 Vn outn 0 0.9
 Vcode code 0 0
@@ -152,12 +152,13 @@ ${sources}Xdac [join $nets] $cell
 
 # Sort every pfet of DEVICES by the pair of its source and drain nets, in
 # either order, into the classes of the array that TABLE describes: four
-# quarters of each cell (vdd and xN_a, gate vbias), four replica quarters
-# (vdd and xbias_ar, gate vbias) and the dummies (all vdd), all at the size
+# quarters of each cell (vdd and xN_a, gate iref), four replica quarters
+# (vdd and xbias_ar, gate iref) and the dummies (all vdd), all at the size
 # SIZES gives for src, then the heads (only nets of one cell's head) and the
-# bias (only vdd, vbias, vcasc and xbias_ar). Every class must hold exactly
-# its count, and a pfet that fits no class stops the sort. Returns a dict of
-# quarters (cell to device names), replica, dummy, heads and bias.
+# bias (only vdd, iref, vcasc, xbias_ar and xbias_nb, the drain of the pfet
+# that feeds the vcasc branch). Every class must hold
+# exactly its count, and a pfet that fits no class stops the sort. Returns a
+# dict of quarters (cell to device names), replica, dummy, heads and bias.
 proc haa::classify {command devices table sizes} {
     variable pfet
     set cells [dict get $table cells]
@@ -173,7 +174,7 @@ proc haa::classify {command devices table sizes} {
     set headcount [expr {[dict get $casc nf] + 2 * [dict get $casc dummy] \
         + 2 * ([dict get $sw nf] + 2 * [dict get $sw dummy])}]
     set biascount [expr {[dict get $casc nf] + 2 * [dict get $casc dummy] \
-        + [dict get $sizes fingers vcasc] * [dict get $sizes weak nf]}]
+        + [dict get $sizes weak nf] + [dict get $sizes copy nf]}]
 
     set result [dict create quarters [dict create] replica {} dummy {} heads [dict create] bias {}]
     foreach cell $cells {
@@ -204,7 +205,7 @@ proc haa::classify {command devices table sizes} {
         if {$grid} {
             if {$pair eq {vdd vdd} && $nets eq {vdd}} {
                 set class dummy
-            } elseif {$gate eq "vbias" && $body eq "vdd" && [lindex $pair 0] eq "vdd"} {
+            } elseif {$gate eq "iref" && $body eq "vdd" && [lindex $pair 0] eq "vdd"} {
                 set other [lindex $pair 1]
                 if {$other eq "xbias_ar"} {
                     set class replica
@@ -223,7 +224,7 @@ proc haa::classify {command devices table sizes} {
                     set class [list heads $cell]
                 }
             } elseif {[llength $heads] == 0} {
-                if {[llength [lmap net $nets {expr {$net in {vdd vbias vcasc xbias_ar} ? [continue] : $net}}]] == 0} {
+                if {[llength [lmap net $nets {expr {$net in {vdd iref vcasc xbias_ar xbias_nb} ? [continue] : $net}}]] == 0} {
                     set class bias
                 }
             }
