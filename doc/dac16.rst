@@ -9,7 +9,7 @@ every cell sit on four sites that are point-symmetric about the centre of a
 common grid, one in each quadrant, so that a linear gradient cancels in every
 cell. A ring of dummy quarters surrounds the grid, four of its sites carry the
 replica quarters of the bias, an ntap ring closes around the grid and the
-heads, and a ptap ring around the NMOS mirror of the bias. The outputs run on
+heads, and a ptap ring around the NMOS pair of the bias. The outputs run on
 met3 between vss shield tracks.
 
 The block is drawn by layout/dac16.tcl with ``haa::array -cell ucell -n 16
@@ -41,7 +41,10 @@ Ports
    * - iref
      - input
      - m3, right edge
-     - 10 uA reference current into the bias
+     - 10 uA reference current, drawn out of the block by an external sink;
+       the pin is the gate line of every source quarter and sits at 0.32 to
+       0.47 V at 1.8 V and at 0.14 V at ss, -40 C and 1.62 V, so the sink
+       must hold its current down to 0.14 V
    * - d1 .. d16, db1 .. db16
      - input
      - m2, top edge
@@ -55,14 +58,14 @@ Ports
 Floorplan
 ---------
 
-The block is 142.4 um x 112.3 um (16012 um2, bounding box). From the bottom
-up it holds the bias in its ptap ring, the vbias, replica and vcasc lines, the
+The block is 142.4 um x 114.0 um (16248 um2, bounding box). From the bottom
+up it holds the bias with its ptap ring, the gate (iref), replica and vcasc lines, the
 source grid, a channel of 16 node-a lines, the row of heads, the ntap ring,
 the output bus and the drive pins.
 
 The grid has 10 x 10 sites at a pitch of 11.79 um x 5.76 um. Each site holds
 one quarter (``ucell_src``), and every site column has a channel of six m2
-tracks on its right: vbias, the node a of the four cells that have quarters in
+tracks on its right: the gate line, the node a of the four cells that have quarters in
 that column, and the replica drain. The drain and gate of each quarter reach
 their tracks on m1. Every row carries an m1 vdd rail across the channels into
 the ntap ring on both sides, and one n-well covers the grid.
@@ -119,10 +122,14 @@ line runs beside an output.
 Bias
 ----
 
-The bias is ``ubias`` with its replica quarters moved onto the ring: the
-replica cascode, the vcasc diode and the NMOS mirror in one row under the
-grid (see the ucell datasheet). Its rails rise to the vbias and replica
-lines under the grid and to the vcasc feed.
+The bias is ``ubias`` with its replica quarters moved onto the ring (see the
+ucell datasheet). The reference current is drawn out of the replica's
+diode node, which is the gate line of all 64 quarters and the port ``iref``,
+so no device stands between the reference and the cells. The replica
+cascode, the vcasc diode, the PMOS copy that feeds the vcasc branch and the
+NMOS diode and sink of that branch stand under the grid. Their rails rise to
+the gate and replica lines under the grid and to the vcasc feed, and the
+gate line also runs on met3 to the ``iref`` pin at the right edge.
 
 Results
 -------
@@ -141,34 +148,34 @@ signoff/dac16.toml`` of this release.
      - Other end
    * - full_scale
      - 144 to 176 uA
-     - 155.57 uA
+     - 159.84 uA
      - ss, -40 C
-     - 158.81 uA (ff, 85 C)
+     - 159.94 uA (ff, 85 C)
    * - unit_sigma
      - at most 0.5 %
-     - 0.362 %
+     - 0.450 %
      - ff, -40 C, 40 samples
-     - 0.294 % (ss, 85 C)
+     - 0.366 % (ss, 85 C)
    * - inl_steps
      - at most 0.02 LSB
-     - 0.255 mLSB
+     - 0.250 mLSB
      - ff, -40 C, 0 degrees
-     - 0.194 mLSB (ss, 85 C)
+     - 0.193 mLSB (ss, 85 C)
    * - inl_sum
      - at most 0.02 LSB
-     - 0.255 mLSB
+     - 0.250 mLSB
      - ff, -40 C, 0 degrees
-     - 0.194 mLSB (ss, 85 C)
+     - 0.193 mLSB (ss, 85 C)
    * - area
      - at most 20000 um2
-     - 16012 um2
+     - 16248 um2
      - bounding box
      -
    * - noise
      - at most 25 nA
-     - 61.73 nA, missed
-     - ff, 85 C, codes 0 and 16
-     - 59.53 nA (ss, -40 C)
+     - 15.33 nA
+     - ss, -40 C, codes 0 and 16
+     - 14.91 nA (ss, 27 C)
 
 .. list-table:: Full scale (uA), all 16 cells steered to outp
    :header-rows: 1
@@ -178,29 +185,31 @@ signoff/dac16.toml`` of this release.
      - 27 C
      - 85 C
    * - tt
-     - 155.91
-     - 157.52
-     - 158.55
+     - 159.84
+     - 159.91
+     - 159.94
    * - ss
-     - 155.57
-     - 157.24
-     - 158.29
+     - 159.84
+     - 159.91
+     - 159.94
    * - ff
-     - 156.24
-     - 157.81
-     - 158.81
+     - 159.85
+     - 159.92
+     - 159.94
 
-The full scale lies within 0.2 % of 16 times the current of a single cell in
-the rout bench at every point (9.734 uA at ss, -40 C, which gives 155.74 uA),
-so the array adds no error of its own at this level. In the same bench vbias
-is 0.325 to 0.467 V and vcasc 0.169 to 0.281 V, and ``outn`` carries less
-than 10 pA.
+The full scale lies within 0.02 % of 16 times the current of a single cell
+in the rout bench at every point (9.991 uA at ss, -40 C, which gives
+159.85 uA), so the array adds no error of its own at this level. The cell
+current is within 0.1 % of the reference, because the reference flows
+through the replica itself. In the same bench the gate line (``iref``) is
+0.321 to 0.467 V and vcasc 0.222 to 0.335 V, and ``outn`` carries less than
+10 pA.
 
 The INL rows come from the inl bench under a plane of Vth with 10 mV across
 the outermost active source columns, turned to 0, 45, 90 and 135 degrees. Of
-the worst figure, 0.166 mLSB is there without any gradient. The same bench
+the worst figure, 0.171 mLSB is there without any gradient. The same bench
 gives 52 to 64 mLSB on ``dac16_linear``, and the fault linear_placement, which
-draws ``dac16`` with that placement, fails inl_steps with 64.5 mLSB at ff,
+draws ``dac16`` with that placement, fails inl_steps with 62.6 mLSB at ff,
 -40 C. The bench, the figures for every direction and a quadratic gradient
 are in the gradient study (doc/study_gradient.rst).
 
@@ -229,68 +238,76 @@ the deviation from a mean that includes the cell itself.
      - gm/I (1/V)
    * - tt
      - -40 C
-     - 0.360
-     - 0.376
-     - 0.0246
-     - 5.63
-   * - tt
-     - 27 C
-     - 0.320
-     - 0.331
-     - 0.0220
-     - 4.95
-   * - tt
-     - 85 C
-     - 0.296
-     - 0.302
-     - 0.0203
-     - 4.52
-   * - ss
-     - -40 C
-     - 0.357
-     - 0.372
-     - 0.0244
-     - 5.57
-   * - ss
-     - 27 C
-     - 0.318
-     - 0.327
-     - 0.0218
-     - 4.90
-   * - ss
-     - 85 C
-     - 0.294
-     - 0.299
-     - 0.0201
-     - 4.47
-   * - ff
-     - -40 C
-     - 0.362
-     - 0.380
-     - 0.0248
-     - 5.68
-   * - ff
-     - 27 C
-     - 0.323
-     - 0.334
+     - 0.446
+     - 0.366
      - 0.0221
-     - 5.00
+     - 5.48
+   * - tt
+     - 27 C
+     - 0.398
+     - 0.326
+     - 0.0201
+     - 4.87
+   * - tt
+     - 85 C
+     - 0.369
+     - 0.299
+     - 0.0188
+     - 4.48
+   * - ss
+     - -40 C
+     - 0.441
+     - 0.362
+     - 0.0219
+     - 5.42
+   * - ss
+     - 27 C
+     - 0.394
+     - 0.322
+     - 0.0199
+     - 4.82
+   * - ss
+     - 85 C
+     - 0.366
+     - 0.296
+     - 0.0186
+     - 4.43
+   * - ff
+     - -40 C
+     - 0.450
+     - 0.370
+     - 0.0223
+     - 5.54
+   * - ff
+     - 27 C
+     - 0.402
+     - 0.329
+     - 0.0203
+     - 4.93
    * - ff
      - 85 C
-     - 0.299
-     - 0.305
-     - 0.0205
-     - 4.57
+     - 0.373
+     - 0.303
+     - 0.0190
+     - 4.53
 
 Every point meets the 0.5 % of unit_sigma, and every one of the 360
 samples meets the 0.1 LSB of the stretch row mc_inl. The cold points are the
 worst, and at -40 C the fast corner is slightly worse than the slow one,
 because its higher mobility leaves less overdrive at 10 uA and so a higher
 gm/I. The seeds are the same at every point, so the nine sigmas follow gm/I
-closely (0.3625 / 0.3566 against 5.68 / 5.57 at -40 C) and lie 2 to 5 %
-under the law, well inside the spread of a 40-sample sigma. ``make mc
-N=40`` runs the same samples outside the sign-off and writes a pooled
-report to build/mc.
+closely (0.4498 / 0.4414 against 5.54 / 5.42 at -40 C), and all nine lie 21
+to 24 % above the law. That offset is common to the nine points, so it
+belongs to the 40 draws and not to a corner. ngspice takes the mismatch of
+each device from the seed in the order of the netlist, and the extracted
+netlist of this release has a different bias, so these are not the draws
+that gave 0.294 to 0.362 % with the first bias. A run of 300 samples at tt,
+-40 C (``signoff sim signoff/dac16.toml mc --corner tt --at temp=-40
+--samples 300``) gives 0.388 %, 6 % above the law of 0.366 %, close to the
+5 % by which the long run of the first bias lay above it. A 40-sample sigma
+spreads by about 11 %, so the sign-off figure lies two of those above the
+300-sample value. ``make mc N=40`` runs the same samples outside the
+sign-off and writes a pooled report to build/mc.
 
 The long run, ``make mc-long N=500`` at tt, gives a pooled unit sigma of
 0.406 % at -40 C, 0.362 % at 27 C and 0.335 % at 85 C, and every one of the
@@ -324,78 +341,194 @@ positive figure withholds the result.
      - Code 8
    * - tt
      - -40 C
-     - 59.85
-     - 3.47
+     - 15.32
+     - 3.43
    * - tt
      - 27 C
-     - 60.85
-     - 3.75
+     - 14.96
+     - 3.72
    * - tt
      - 85 C
-     - 61.45
-     - 3.98
+     - 15.23
+     - 3.96
    * - ss
      - -40 C
-     - 59.53
+     - 15.33
+     - 3.41
+   * - ss
+     - 27 C
+     - 14.91
+     - 3.71
+   * - ss
+     - 85 C
+     - 15.18
+     - 3.95
+   * - ff
+     - -40 C
+     - 15.29
      - 3.45
-   * - ss
+   * - ff
      - 27 C
-     - 60.55
+     - 14.99
      - 3.74
-   * - ss
+   * - ff
      - 85 C
-     - 61.17
+     - 15.27
      - 3.97
-   * - ff
-     - -40 C
-     - 60.15
-     - 3.49
-   * - ff
-     - 27 C
-     - 61.14
-     - 3.77
-   * - ff
-     - 85 C
-     - 61.73
-     - 4.00
 
-The design review gave 59 nA at code 16 (tt, 27 C). The bench with a
-decade sweep of 20 points, which ends at 1 MHz, gives 59.20 nA there, and
-60.85 nA over the whole band. The row is missed by a factor of 2.4 to 2.5
-at every point. Every cell
-copies the noise of vbias, so at codes 0 and 16 the 16 copies add coherently
-in the differential output, while at code 8 eight of them go to each side
-and cancel. What remains at code 8 is the cells' own noise. ``ubias`` takes
-the reference into an NMOS diode and pulls 10 uA out of the replica with an
-NMOS mirror, and the noise of the NMOS diode and mirror enters vbias
-directly. By the hand estimate below, the replica's own channel noise is
-about 0.9 nA of the 3.79 nA that each cell copies, so the NMOS side gives
-about 95 % of the noise power at codes 0 and 16. The row stays on
-signoff/pending until the bias is redesigned without a mirror in the noise
-path.
+Every point meets the 25 nA of the row, with 39 % to spare at the worst
+(ss, -40 C). The bias noise reaches every cell alike, so at codes 0 and 16
+the 16 copies add coherently in the differential output, while at code 8
+eight of them go to each side and cancel, and what remains there is the
+cells' own noise. With the reference drawn out of the replica diode, the
+only noise that the cells copy is that of the replica itself. The first
+release took the reference into an NMOS diode and pulled it out of the
+replica with an NMOS mirror, whose noise entered the gate line directly and
+gave 59.5 to 61.7 nA at codes 0 and 16.
+
+Budget
+~~~~~~
+
+The budget below is worked by hand at tt, 27 C from the operating point that
+the noise hand checks print on the schematic. The four replica quarters carry
+10 uA with gm = 48.8 uS, and gm + gmbs of four quarters is 61.0 uS (a
+sixteenth of the 976 uS of the 64 cell quarters), so their channel noise
+4 k T (2/3) (gm + gmbs) is 0.82 pA/sqrt(Hz). It flows into the replica's own
+1/gm of 20.5 kOhm, which is loaded by the gates of all 68 quarters (about
+100 fF each, two thirds of Cox W L, so 6.8 pF in all), and the gate line has
+a pole at gm / (2 pi C) = 1.14 MHz. The pole follows gm, so with the gm/I of
+the headroom run it lies near 1.27 MHz at ss, -40 C and 1.06 MHz at ff,
+85 C. At tt, 27 C it shortens the 1.11 MHz band to an equivalent 0.89 MHz of
+white noise.
+
+.. list-table:: Noise budget at codes 0 and 16, tt, 27 C
+   :header-rows: 1
+
+   * - Source
+     - Hand estimate
+     - Simulated
+   * - replica quarters, one cell's copy (0.82 pA/sqrt(Hz) over 0.89 MHz)
+     - 0.78 nA
+     - 0.88 nA
+   * - the same, 16 coherent copies
+     - 12.4 nA
+     - 14.07 nA
+   * - own channel noise of the 64 quarters (code 8)
+     - 3.46 nA
+     - 3.72 nA
+   * - total, added in power
+     - 12.9 nA
+     - 14.58 nA (schematic), 14.96 nA (extracted)
+
+The simulated copy is gm times the noise of the gate line, 18.0 uV rms over
+the band against 15.9 uV from the thermal estimate, and the difference lies
+in flicker noise and the other devices on the line, which the estimate leaves
+out. A 1:1 replica at 10 uA therefore sets a floor of about 13 nA, under the
+25 nA of the row, so the gate line is not filtered. A low-pass of a series
+res_xhigh_po and a capacitor to vdd would not help within the area limit.
+Below its corner the resistor's own noise adds to the gate line, and over
+all frequencies it leaves kT/C there, which the 16 cells (781 uS of gm in
+all) turn into less than the replica's 12.4 nA only for C well above
+16 pF. That is a MIM capacitor of over 8000 um2, nearly half of the block's
+area limit, for a gain that the row does not need.
+
+Hand checks
+~~~~~~~~~~~
 
 Two hand checks run in the unit tests on the schematic netlists at tt,
-27 C. At code 8 the bench gives 3.750 nA, against 3.460 nA from the channel
-noise 4 k T (2/3) (gm + gmbs) of the 64 source quarters at their operating
-points (test noise-hand-code8, which allows 25 %). The density at 1 MHz is
-3.45 pA/sqrt(Hz), which over the band gives 3.64 nA, so flicker noise adds
-about 3 %, and the other 5 % lies between the long-channel estimate and the
-kit's noise model. At code 16 it gives 60.83 nA. The
-replica's four quarters have a gm of 48.8 uS and vbias carries 77.7 uV rms,
-so each cell copies 3.79 nA, and 16 coherent copies added in power to the
-3.75 nA of code 8 give 60.80 nA (test noise-hand-code16, which allows 5 %).
-With ideal elements in place of the array, 1 kOhm from ``outp`` to ground
-reads its thermal noise within 0.1 %, 1 kOhm from ``outp`` to ``outn``
-twice that, and the worst code is found whichever of codes 0, 8 and 16 is
-the noisiest.
+27 C. At code 8 the bench gives 3.717 nA, against 3.459 nA from the channel
+noise of the 64 source quarters at their operating points (test
+noise-hand-code8, which allows 25 %). At code 16 it gives 14.58 nA. The
+replica's four quarters have a gm of 48.8 uS and the gate line carries
+18.03 uV rms, so each cell copies 0.880 nA, and 16 coherent copies added in
+power to the 3.717 nA of code 8 give 14.55 nA (test noise-hand-code16,
+which allows 5 %). With ideal elements in place of the array, 1 kOhm from
+``outp`` to ground reads its thermal noise within 0.1 %, 1 kOhm from
+``outp`` to ``outn`` twice that, and the worst code is found whichever of
+codes 0, 8 and 16 is the noisiest.
+
+All cells switching
+-------------------
+
+The kick bench (benches/kick.sp) drives all 16 cells from one d and db pair,
+with 100 ps ramps, to ``outp`` at 10 ns and back to ``outn`` 2 us later,
+with the outputs held at 0.9 V and 200 fF on each. It reports the peak
+deviation of ``iref`` and ``vcasc`` from their level before the edge, the
+time from the 50 % point of the drive until each line stays within 0.1 mV of
+its final level (a shift of 0.05 % in the cell current on ``iref``), and the
+time until the output current of the array stays within 1 % of its final
+value. All cells are equal and switch together, so the last figure is also
+the settling time of the first cell.
+
+.. list-table:: All 16 cells switching (``signoff sim signoff/dac16.toml kick --corner tt --at temp=27``, and ss at -40 C)
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 C, on / off
+     - ss, -40 C, on / off
+   * - kick on iref
+     - +0.36 / +0.47 mV
+     - +0.47 / +0.63 mV
+   * - iref back within 0.1 mV
+     - 0.07 / 0.07 ns
+     - 4.87 / 0.20 ns
+   * - kick on vcasc
+     - +3.9 / +7.4 mV
+     - +4.2 / +7.4 mV
+   * - vcasc back within 0.1 mV
+     - 43.3 / 42.2 ns
+     - 41.8 / 40.2 ns
+   * - output current within 1 %
+     - 0.58 / 0.37 ns
+     - 0.69 / 0.41 ns
+
+The gate line hardly moves. Its kick is feedthrough during the ramp that
+cancels itself, because the gate line carries 6.8 pF and the replica holds
+it at 20 kOhm, and the vcasc branch reaches it only through the gate-drain
+capacitance of the copy and of the replica cascode. vcasc takes the kick
+of the 16 cascodes and recovers with a time constant of about 11 ns, and its
+kick does not reach the output current, which settles as fast as that of a
+single cell in the settle row.
+
+Start-up
+--------
+
+The start-up bench (benches/startup.sp) ramps vdd from 0 V to its value in
+1 us with all 16 cells steered to ``outp``. The reference is present from
+the start as a 10 uA sink that needs about 0.1 V across it, because an ideal
+current source would pull ``iref`` far below ground while vdd is low. The
+bench reports the time from the end of the ramp until the output current
+stays within 1 % of its final value, and gives no figure if the current has
+not started or is still moving in the last microsecond.
+
+.. list-table:: Start-up (``signoff sim signoff/dac16.toml startup --corner ss --at temp=-40``, and the same for ff at 85 C and tt at 27 C)
+   :header-rows: 1
+
+   * - Corner
+     - Time to 1 % after the ramp
+     - Final current
+   * - ss, -40 C
+     - 358 ns
+     - 159.83 uA
+   * - tt, 27 C
+     - 20 ns
+     - 159.91 uA
+   * - ff, 85 C
+     - 298 ns
+     - 159.94 uA
+
+The bias always starts, because the reference itself pulls the replica on.
+At tt the current is within 1 % 20 ns after the ramp. The two extreme
+corners take 300 to 360 ns, a few time constants of the gate line (6.8 pF
+against the replica's 1/gm of 20 kOhm, about 140 ns).
 
 Sign-off items
 --------------
 
 In the same run ``dac16`` and ``dac16_linear`` pass drc in the kit's KLayout
 deck and in Magic's full rules (density and fill are left to the finished
-tile), lvs with pins and device sizes (144 devices and 37 ports), pex (1832
-fF and 4186 wire resistors for ``dac16``) and lef (142.42 um x 112.31 um, 37
+tile), lvs with pins and device sizes (140 devices and 37 ports), pex (1825
+fF and 4064 wire resistors for ``dac16``) and lef (142.42 um x 113.97 um, 37
 pins). The faults outp_outn_short (a met3 strap between the output tracks) and
 metal_spacing_cut (the outn track 0.15 um from outp) are caught by lvs and
 by drc.

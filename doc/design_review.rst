@@ -212,8 +212,8 @@ concerns (``haarow:release:tile``, ``haarow:release:decoder`` and
      - With the feedback resistor alone against about 0.5 pF, the virtual
        ground jumps 39 to 48 mV for each code of a step, and the loop makes
        steps of two and three codes on a quarter of its clocks. Three codes
-       take the cascodes of the on cells out of saturation at ss, 85 C,
-       where their margin is 0.107 V.
+       (up to 144 mV) take the cascodes of the on cells to within 20 mV of
+       the edge of saturation at ss, 85 C, where their margin is 0.163 V.
      - medium
      - A cap_mim_m3_1 across each feedback resistor: 2 pF gives about 17 mV
        a code and 5 pF about 10 mV, with its pole at 5 MHz for 5 pF.
@@ -226,7 +226,7 @@ The specification of ``tia`` (signoff/tia.limits.toml) was reviewed before
 any part of the stage was built. Four of its five cases concern parts that
 are not built yet, and their rows of the specification are held by the
 pending rows ``tia:*`` and ``haarow:release:tia``. The fourth case concerns
-``dac16`` as built, and its noise row is measured now.
+``dac16`` as built, and its noise row is measured and met now.
 
 .. list-table::
    :header-rows: 1
@@ -273,13 +273,14 @@ pending rows ``tia:*`` and ``haarow:release:tia``. The fourth case concerns
      - high
      - A noise row for ``dac16`` at the worst of codes 0, 8 and 16, and the
        noise row of ``tia`` at the worst of the same codes. The mirror
-       between the reference and the replica is to be removed or made
-       quiet.
-     - Sign-off run: noise of ``dac16`` (benches/noise.sp) gives 59.5 to
-       61.7 nA at codes 0 and 16 and 3.45 to 4.00 nA at code 8, so the row
-       is missed and stays on ``dac16:spec:noise*``; tcltest
-       noise-hand-code8 and noise-hand-code16. The noise row of ``tia`` is
-       not built yet and is held by ``tia:*``.
+       between the reference and the replica is removed: the reference
+       current is drawn out of the replica diode, and vcasc has a branch of
+       its own.
+     - Sign-off run: noise of ``dac16`` (benches/noise.sp) gives 14.9 to
+       15.3 nA at codes 0 and 16 and 3.41 to 3.97 nA at code 8, against
+       59.5 to 61.7 nA with the mirror; tcltest noise-hand-code8 and
+       noise-hand-code16. The noise row of ``tia`` is not built yet and is
+       held by ``tia:*``.
    * - T5
      - Near crossover the Miller output impedance is close to that of its
        load, so a loop gain found by a single break with a large inductor
@@ -340,9 +341,13 @@ Found while building
      - vcasc is a high-impedance node. One switching cell moves it by 5 to
        6 mV on the schematic, and 16 cells will share it in the array.
      - low
-     - Open. Decoupling of vcasc and vbias is to be simulated with the
-       array.
-     - Planned in a later issue: settling of the array.
+     - vcasc has a branch of its own, apart from the gate line. With all 16
+       cells switching, vcasc is kicked by up to 7.4 mV and recovers within
+       0.1 mV in about 42 ns, the gate line moves by less than 0.7 mV, and
+       the output current settles within 1 % in 0.69 ns at worst, so no
+       decoupling is added.
+     - Kick bench, ``signoff sim signoff/dac16.toml kick`` at tt, 27 C and
+       ss, -40 C (datasheet, All cells switching).
    * - B6
      - The head with its switch pair beside the cascode was 14.2 um wide, so
        a row of 16 heads came to about 232 um and put the block over the
@@ -402,13 +407,13 @@ repository with layout/ucell.tcl edited as stated and ``make layout views``.
      - Where
    * - design (sign-off run)
      - 2 x 4 / 0.5
-     - 202.5
-     - 192.6
-     - ss, 85 C
+     - 128.3
+     - 128.1
+     - ff, 27 C
    * - attempt 1, the fault as written (sign-off run, faults)
      - 2 x 4 / 0.15
-     - 22.7
-     - 22.5
+     - 25.2
+     - 25.1
      - ff, 85 C
    * - attempt 2, the weakest legal cascode (study run of rout)
      - 2 x 0.42 / 0.15
@@ -422,8 +427,11 @@ repository with layout/ucell.tcl edited as stated and ``make layout views``.
      - 18.98
      - ff, 85 C
 
-Attempt 1 at the other points gives 24.2 to 308 MOhm, with only 39 mV left
-across the cascode at ff, 85 C. Attempt 3 at the nine points gives 18.8 to
+Attempt 1 at the other points gives 28.6 to 388 MOhm, with only 55 mV left
+across the cascode at ff, 85 C. The design and attempt 1 are figures of the
+sign-off run with the bias of this release; attempts 2 and 3 were run with
+the first bias, whose lower vcasc left the cell sources about 0.05 V
+further from the edge of saturation. Attempt 3 at the nine points gives 18.8 to
 21.9 MOhm. The source devices of source_alone are written in the deck, so
 they are schematic devices, while its ``ubias`` is extracted. The plan's
 figures of 10.9 MOhm for the cut cascode and 7.8 MOhm for the source alone
@@ -445,12 +453,16 @@ The review expected a sigma of 0.38 % for the first cell against the mean
 of all 16 at -40 C, and a chance of about 0.4 % that a 40-sample sigma reads
 above the 0.5 % of unit_sigma. The sign-off run judges unit_sigma and mc_inl
 with 40 fixed-seed samples at each of the nine points, 360 runs of the mc
-bench in all. unit_sigma is 0.294 to 0.362 %, worst at ff, -40 C, and no
-sample's INL exceeds 0.0248 LSB against the 0.1 LSB of the stretch row
-mc_inl. The worst point is the fast corner, not the slow one: at -40 C the
-source has a gm/I of 5.68 /V at ff and 5.57 /V at ss (schematic headroom
-bench, ``signoff sim signoff/dac16.toml headroom --schematic``), because the
-higher mobility of ff leaves less overdrive at 10 uA. The source area was
+bench in all. With the first bias, unit_sigma was 0.294 to 0.362 %. With
+the bias of this release it is 0.366 to 0.450 %, worst at ff, -40 C, and no
+sample's INL exceeds 0.0223 LSB against the 0.1 LSB of the stretch row
+mc_inl. The rise is in the draws and not in the circuit: all nine points lie
+21 to 24 % above the kit's law, the new netlist gives the same seeds other
+devices, and 300 samples at tt, -40 C give 0.388 %, 6 % above the law. The
+worst point is the fast corner, not the slow one: at -40 C the source has a
+gm/I of 5.54 /V at ff and 5.42 /V at ss (schematic headroom bench,
+``signoff sim signoff/dac16.toml headroom --schematic``), because the higher
+mobility of ff leaves less overdrive at 10 uA. The source area was
 therefore not grown. The datasheet's matching section gives the table of
 the nine points.
 

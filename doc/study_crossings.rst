@@ -48,11 +48,12 @@ Current cells and array
 ``dac16`` and ``ucell`` with ``ubias`` contain no kit resistor or capacitor,
 and their wiring parasitics are extracted values that no corner changes. The
 passive crossings therefore give exactly the figures of the ss and ff
-corners of the sign-off run (full scale 155.57 to 158.81 uA, rout_ac at
-least 202.5 MOhm, settling at most 0.633 ns). At the low supply every row
-still holds:
+corners of the sign-off run (full scale 159.84 to 159.94 uA, rout_ac at
+least 128.3 MOhm, settling at most 0.641 ns, noise at most 15.33 nA). At the
+low supply every row still holds, and every device of the cell and of the
+vcasc branch of the bias stays saturated:
 
-.. list-table:: At 1.62 V (``signoff sim signoff/crossings.toml fullscale rout settle --corner ss_cold_low --at temp=-40``, and the same for ff_hot_low at 85 C; headroom on the schematic)
+.. list-table:: At 1.62 V (``signoff sim signoff/crossings.toml fullscale rout settle noise --corner ss_cold_low --at temp=-40``, and the same for ff_hot_low at 85 C; margins from ``signoff sim signoff/crossings.toml headroom --schematic`` at the same points)
    :header-rows: 1
 
    * - Figure
@@ -61,41 +62,65 @@ still holds:
      - ff_hot_low
    * - full scale
      - 144 to 176 uA
-     - 151.03 uA
-     - 156.67 uA
+     - 159.59 uA
+     - 159.88 uA
    * - rout_ac
      - at least 5 MOhm
-     - 102.3 MOhm
-     - 20.5 MOhm
+     - 73.4 MOhm
+     - 29.3 MOhm
    * - rout_dc
      - at least 5 MOhm
-     - 93.6 MOhm
-     - 18.0 MOhm
+     - 67.7 MOhm
+     - 24.7 MOhm
    * - settling
      - at most 5 ns
-     - 0.707 ns
-     - 0.504 ns
+     - 0.701 ns
+     - 0.445 ns
+   * - noise
+     - at most 25 nA
+     - 15.01 nA
+     - 15.23 nA
    * - vcasc
      -
-     - 0.055 V
-     - 0.125 V
+     - 0.071 V
+     - 0.173 V
+   * - iref (source gate)
+     -
+     - 0.140 V
+     - 0.287 V
    * - source margin (Vsd less Vdsat)
      -
-     - 0.064 V
-     - 0.160 V
+     - 0.036 V
+     - 0.111 V
    * - cascode margin (Vsd less Vdsat)
      -
-     - 0.046 V
-     - -0.007 V
+     - 0.058 V
+     - 0.039 V
+   * - vcasc sink margin (Vds less Vdsat)
+     -
+     - 0.034 V
+     - 0.116 V
+   * - vcasc diode current
+     -
+     - 1.95 uA
+     - 2.20 uA
 
-The supply drop of 0.18 V falls almost wholly on the cascode and the switch,
-because the outputs stay at 0.9 V and vcasc follows vdd down through its
-diode. At ff, 85 C the cascode sits at the edge of saturation, and rout falls
-to about a tenth of its 1.8 V value, still four times the 5 MOhm of the rows.
-At ss, -40 C vcasc is only 55 mV above ground, so the bias has no room left
-below it. A supply under 1.62 V would need a lower virtual ground, which the
-current-to-voltage stage of the next release sets. None of these cases
-misses a row, so no design change was made.
+vcasc follows vdd down through its diode while the outputs stay at 0.9 V,
+so most of the supply drop of 0.18 V falls on the cascode and the switch. The
+vcasc diode (1/4.5) and the NMOS sink of its branch are sized so that the
+0.11 V left at ss, -40 C and the 0.15 V left at ff, 85 C are shared between
+the source and the cascode. At ss, -40 C vcasc is only 71 mV above ground,
+and the sink stays saturated there because it is wide and short (2 x 8/0.5)
+and runs in weak inversion, where its Vdsat is about 37 mV. With the first
+bias, whose sink was an 8/4 device in moderate inversion, that sink ran in
+triode at this point (55 mV against 81 mV) and the cascode was 7 mV into
+triode at ff, 85 C.
+
+A supply under 1.62 V would need a lower virtual ground, which the
+current-to-voltage stage of the next release sets. The sink current still
+falls by 11 % from 1.8 to 1.62 V at ss, -40 C (2.19 to 1.95 uA), through the
+drain-induced barrier lowering of the short NMOS pair, which moves vcasc by
+a few mV and no figure of the block.
 
 Passive primitives
 ------------------

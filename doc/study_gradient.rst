@@ -29,11 +29,11 @@ pair of its source and drain nets, in either order, with Magic's "rc" pieces
      - Count in ``dac16``
      - Offset
    * - quarter of cell n
-     - vdd and xN_a, gate vbias, 3 / 6 um
+     - vdd and xN_a, gate iref, 3 / 6 um
      - 4 for each cell, 64
      - at its site
    * - replica quarter
-     - vdd and xbias_ar, gate vbias, 3 / 6 um
+     - vdd and xbias_ar, gate iref, 3 / 6 um
      - 4
      - at its site
    * - dummy quarter
@@ -45,13 +45,14 @@ pair of its source and drain nets, in either order, with Magic's "rc" pieces
      - 10 for each cell, from the cascode and switch sizes
      - none
    * - bias
-     - only vdd, vbias, vcasc and xbias_ar
-     - 5, the replica cascode with its dummies and the vcasc diode
+     - only vdd, iref, vcasc, xbias_ar and xbias_nb
+     - 6, the replica cascode with its dummies, the vcasc diode and the PMOS
+       that feeds the vcasc branch
      - none
 
 Each class must hold exactly its count, and a pfet that fits none stops the
 bench. The replica quarters drain into the replica cascode, so their class is
-vdd and xbias_ar and not vdd and vbias.
+vdd and xbias_ar and not vdd and iref.
 
 The offset is written with ``alter`` on the device inside the kit's
 subcircuit (``@m.xdac.xN.msky130_fd_pr__pfet_01v8[delvto]``), set to the

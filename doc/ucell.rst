@@ -7,8 +7,9 @@ parallel quarters so that the array can spread each cell over four quadrants.
 The cascode sits in an n-well tied to its own source (node a) and the switch
 pair in a common n-well tied to their common source (node c), which removes
 the body effect from both and lets the three stacked devices share the 0.9 V
-between the supply and an output held at 0.9 V. ``ubias`` supplies ``vbias``
-and ``vcasc`` from one 10 uA reference current.
+between the supply and an output held at 0.9 V. ``ubias`` supplies the
+source gate voltage (its node ``iref``, the cell's ``vbias``) and ``vcasc``
+from one 10 uA reference current.
 
 The cell is drawn by ``haa::cell -src {w 3 l 6} -casc {w 4 l 0.5 nf 2} -sw {w
 2 l 0.15}`` (layout/ucell.tcl), with the sizes kept in layout/sizes.tcl,
@@ -37,7 +38,7 @@ Ports
      - 1.8 V, source well and sources of the quarters
    * - vbias
      - input
-     - gate of the source quarters, from ``ubias``
+     - gate of the source quarters, from ``iref`` of ``ubias``
    * - vcasc
      - input
      - gate of the cascode, from ``ubias``
@@ -82,16 +83,26 @@ at its top edge, and node a and vcasc at its bottom edge. The drawn cell is
 Bias cell
 ---------
 
-``ubias`` (layout/ubias.tcl) takes the reference current at ``iref`` into an
-NMOS diode and mirrors it into two sinks. The first sink draws 10 uA from a
-replica of the source (four 3/6 quarters) and the cascode (2 x 4/0.5), whose
-drain is tied back to the source gate. The replica source therefore runs at
-the same drain voltage as a cell source, and its gate voltage is ``vbias``.
-The second sink draws 2.5 uA through a long PMOS diode (1/5) from vdd, whose
-drain is ``vcasc``. The source-drain voltage of a cell source is then the
-difference between the gate-source voltages of that diode and the cascode,
-so it tracks process, temperature and supply. All NMOS devices are 8/4 and
-have their bodies at vss. The bias draws 22.5 uA.
+``ubias`` (layout/ubias.tcl) is a replica of the cell source (four 3/6
+quarters) and cascode (2 x 4/0.5), whose drain is tied back to the source
+gate. That node is the port ``iref``, and the 10 uA reference current is
+drawn out of it, so the replica runs at the drain voltage of a cell source
+and no other device stands between the reference and the gate line of the
+cells. The cells take their source gate from ``iref`` directly.
+
+``vcasc`` has a branch of its own. A PMOS of 3.5/7 with its gate on ``iref``
+copies about a quarter of the cell current into an NMOS diode (2 x 8/0.5),
+and an equal NMOS sink pulls that current out of a long PMOS diode (1/4.5)
+from vdd, whose drain is ``vcasc``. The source-drain voltage of a cell source
+is then the difference between the gate-source voltages of that diode and
+the cascode, so it follows process and temperature and not the supply. The
+NMOS pair is wide and short so that the sink runs in weak inversion and
+stays saturated with ``vcasc`` as low as 70 mV (ss, -40 C at 1.62 V). The
+copy is drawn at a length of its own, so that no check takes it for a source
+quarter, and a kick on ``vcasc`` reaches ``iref`` only through the
+gate-drain capacitance of the copy and of the replica cascode. Besides the reference, the bias
+draws twice the current of the vcasc diode from vdd, about 4.5 uA at tt,
+27 C (2.27 uA in the headroom bench).
 
 .. list-table::
    :header-rows: 1
@@ -104,25 +115,21 @@ have their bodies at vss. The bias draws 22.5 uA.
      - 1.8 V and ground
    * - iref
      - input
-     - 10 uA reference current, flowing into the cell
-   * - vbias, vcasc
+     - 10 uA reference current, drawn out of the cell by a sink; the pin
+       sits at the source gate voltage, 0.32 to 0.47 V at 1.8 V and 0.14 V
+       at ss, -40 C and 1.62 V, which the sink must follow
+   * - vcasc
      - output
-     - gate voltages for the cells
+     - cascode gate voltage for the cells
 
-The replica cascode, the vcasc diode and the NMOS mirror are drawn in one row
-by ``haa::bias``, with three m2 rails on their left (replica drain, vbias,
+The replica cascode, the vcasc diode, the copy and the NMOS pair are drawn by
+``haa::bias``, with three m2 rails on their left (replica drain, iref,
 vcasc). In ``ubias`` the four replica quarters stand in a column beside the
-rails. In ``dac16`` the same row sits under the source array and the
-quarters sit on its dummy ring. The drawn bias cell is 68.7 um x 24.2 um
-(1666 um2, bounding box). The vcasc node is high
-impedance. One switching cell moves it by 5 to 6 mV on the schematic, and
-the current still settles within the row. The array will put 16 cells on it,
-so decoupling of vcasc and vbias is to be simulated with ``dac16``.
-
-The noise of the NMOS diode and mirror reaches vbias, and all 16 cells of
-``dac16`` copy it, so the bias sets the output noise of the array at codes 0
-and 16 (61.7 nA at worst, against the 25 nA of the noise row). The figures
-are in the noise section of the ``dac16`` datasheet.
+rails. In ``dac16`` the same block sits under the source array and the
+quarters sit on its dummy ring. The drawn bias cell is 39.8 um x 23.7 um
+(941 um2, bounding box). The figures of all 16 cells switching at once, the
+start-up and the output noise that the bias sets are in the ``dac16``
+datasheet.
 
 Headroom
 --------
@@ -145,107 +152,110 @@ probed only on the schematic, from ``signoff sim signoff/dac16.toml headroom
      - Cascode Vsd
      - Switch Vsd
      - vcasc
-     - vbias
+     - iref
      - Cell current (uA)
    * - tt
      - -40
-     - 0.293
-     - 0.418
-     - 0.122
-     - 0.326
-     - 0.156
-     - 0.191
-     - 0.340
-     - 9.755
+     - 0.297
+     - 0.367
+     - 0.123
+     - 0.375
+     - 0.158
+     - 0.242
+     - 0.335
+     - 9.991
    * - tt
-     - 27
-     - 0.334
-     - 0.494
-     - 0.140
-     - 0.321
-     - 0.085
-     - 0.224
-     - 0.399
-     - 9.854
-   * - tt
-     - 85
-     - 0.365
-     - 0.556
-     - 0.154
-     - 0.283
-     - 0.062
-     - 0.257
-     - 0.455
-     - 9.918
-   * - ss
-     - -40
-     - 0.296
-     - 0.423
-     - 0.124
-     - 0.282
-     - 0.195
-     - 0.170
-     - 0.327
-     - 9.734
-   * - ss
      - 27
      - 0.337
-     - 0.499
-     - 0.142
-     - 0.293
-     - 0.108
-     - 0.200
-     - 0.385
-     - 9.837
+     - 0.440
+     - 0.141
+     - 0.374
+     - 0.086
+     - 0.277
+     - 0.395
+     - 9.996
+   * - tt
+     - 85
+     - 0.367
+     - 0.500
+     - 0.154
+     - 0.337
+     - 0.062
+     - 0.313
+     - 0.452
+     - 9.997
+   * - ss
+     - -40
+     - 0.300
+     - 0.369
+     - 0.125
+     - 0.333
+     - 0.198
+     - 0.222
+     - 0.321
+     - 9.991
+   * - ss
+     - 27
+     - 0.341
+     - 0.443
+     - 0.143
+     - 0.347
+     - 0.110
+     - 0.255
+     - 0.381
+     - 9.995
    * - ss
      - 85
-     - 0.369
-     - 0.561
+     - 0.371
+     - 0.505
      - 0.156
-     - 0.263
+     - 0.319
      - 0.076
-     - 0.232
-     - 0.441
-     - 9.901
+     - 0.289
+     - 0.438
+     - 9.997
    * - ff
      - -40
-     - 0.291
-     - 0.415
+     - 0.294
+     - 0.365
+     - 0.122
+     - 0.414
      - 0.121
-     - 0.366
-     - 0.120
-     - 0.213
-     - 0.353
-     - 9.775
+     - 0.262
+     - 0.348
+     - 9.992
    * - ff
      - 27
-     - 0.332
-     - 0.489
-     - 0.138
-     - 0.343
+     - 0.334
+     - 0.437
+     - 0.139
+     - 0.394
      - 0.068
-     - 0.247
-     - 0.412
-     - 9.872
+     - 0.298
+     - 0.409
+     - 9.996
    * - ff
      - 85
-     - 0.362
-     - 0.550
+     - 0.364
+     - 0.497
      - 0.152
-     - 0.298
-     - 0.051
-     - 0.282
-     - 0.469
-     - 9.934
+     - 0.351
+     - 0.052
+     - 0.335
+     - 0.467
+     - 9.997
 
-The source stays at least 0.124 V above its saturation voltage (ff, -40 C)
-and the cascode at least 0.107 V (ss, 85 C). The cell current is 0.7 to 2.7 %
-low, mostly from the drain voltage difference in the NMOS mirror of the bias,
-so 16 cells give 155.7 to 158.9 uA against the full-scale limits of 144 and
-176 uA. The gm/I of the source is 5.57 to 5.68 /V at -40 C and 4.47 to 4.57 /V
-at 85 C, which with the kit's threshold mismatch of 5.856 mV um over the
-square root of the 72 um2 gate area gives a current sigma of 0.39 % at
--40 C.
+The source stays at least 0.069 V above its saturation voltage (ss, -40 C),
+the cascode at least 0.163 V (ss, 85 C) and the vcasc sink of the bias at
+least 0.185 V (ss, -40 C), from the margins that the headroom bench prints.
+The cell current lies within 0.1 % of the reference, because the reference
+flows through the replica itself and no mirror stands between them, so 16
+cells give 159.84 to
+159.94 uA against the full-scale limits of 144 and 176 uA. The gm/I of the
+source is 5.42 to 5.54 /V at -40 C and 4.43 to 4.53 /V at 85 C, which with the
+kit's threshold mismatch of 5.856 mV um over the square root of the 72 um2
+gate area gives a current sigma of 0.38 % at -40 C. At a supply of 1.62 V
+every device still saturates, as the corner crossing study records.
 
 Results
 -------
@@ -263,22 +273,22 @@ netlists, from ``signoff run signoff/dac16.toml`` of this release.
      - Best
    * - rout_ac (impedance at 1 kHz)
      - at least 5 MOhm
-     - 202.5 MOhm
-     - ss, 85 C
-     - 800.0 MOhm
+     - 128.3 MOhm
+     - ff, 27 C
+     - 371.7 MOhm
    * - rout_dc (inverse slope, 0.85 to 0.95 V)
      - at least 5 MOhm
-     - 192.6 MOhm
-     - ss, 85 C
-     - 750.7 MOhm
+     - 128.1 MOhm
+     - ff, 27 C
+     - 349.9 MOhm
    * - settle (slower edge, 1 % band)
      - at most 5 ns
-     - 0.633 ns
+     - 0.641 ns
      - ss, -40 C
-     - 0.416 ns
+     - 0.417 ns
 
 The two output-resistance figures come from an AC and a DC simulation and
 agree within 7 % at every point. The 200 fF of the settling row stands across the ideal 0.9 V
 source and carries no current, so it does not change the figure. With the
 virtual ground behind 1 kOhm (not part of the row) the cell settles in at
-most 1.060 ns (ff, 85 C).
+most 1.059 ns (ff, 85 C).
