@@ -208,7 +208,7 @@ through the replica itself. In the same bench the gate line (``iref``) is
 The INL rows come from the inl bench under a plane of Vth with 10 mV across
 the outermost active source columns, turned to 0, 45, 90 and 135 degrees. Of
 the worst figure, 0.171 mLSB is there without any gradient. The same bench
-gives 52 to 64 mLSB on ``dac16_linear``, and the fault linear_placement, which
+gives 52 to 63 mLSB on ``dac16_linear``, and the fault linear_placement, which
 draws ``dac16`` with that placement, fails inl_steps with 62.6 mLSB at ff,
 -40 C. The bench, the figures for every direction and a quadratic gradient
 are in the gradient study (doc/study_gradient.rst).
@@ -460,7 +460,7 @@ time until the output current of the array stays within 1 % of its final
 value. All cells are equal and switch together, so the last figure is also
 the settling time of the first cell.
 
-.. list-table:: All 16 cells switching (``signoff sim signoff/dac16.toml kick --corner tt --at temp=27``, and ss at -40 C)
+.. list-table:: All 16 cells switching (``signoff sim signoff/dac16.toml kick --corner tt,ss --at temp=27,-40``, two of its four points)
    :header-rows: 1
 
    * - Figure
@@ -470,10 +470,10 @@ the settling time of the first cell.
      - +0.36 / +0.47 mV
      - +0.47 / +0.63 mV
    * - iref back within 0.1 mV
-     - 0.07 / 0.07 ns
+     - 0.07 / 0.08 ns
      - 4.87 / 0.20 ns
    * - kick on vcasc
-     - +3.9 / +7.4 mV
+     - +4.0 / +7.3 mV
      - +4.2 / +7.4 mV
    * - vcasc back within 0.1 mV
      - 43.3 / 42.2 ns
@@ -501,26 +501,33 @@ bench reports the time from the end of the ramp until the output current
 stays within 1 % of its final value, and gives no figure if the current has
 not started or is still moving in the last microsecond.
 
-.. list-table:: Start-up (``signoff sim signoff/dac16.toml startup --corner ss --at temp=-40``, and the same for ff at 85 C and tt at 27 C)
+.. list-table:: Start-up, time to 1 % after the end of the ramp in ns (``signoff sim signoff/dac16.toml startup --corner ss,ff,tt --at temp=-40,85,27``)
    :header-rows: 1
 
    * - Corner
-     - Time to 1 % after the ramp
-     - Final current
-   * - ss, -40 C
-     - 358 ns
-     - 159.83 uA
-   * - tt, 27 C
-     - 20 ns
-     - 159.91 uA
-   * - ff, 85 C
-     - 298 ns
-     - 159.94 uA
+     - -40 C
+     - 27 C
+     - 85 C
+   * - tt
+     - 329
+     - 20
+     - 291
+   * - ss
+     - 358
+     - -89
+     - 277
+   * - ff
+     - 299
+     - 133
+     - 298
+
+A negative time means that the current is within 1 % before the ramp ends.
+The final current is 159.83 to 159.94 uA, the full scale of the sign-off
+run.
 
 The bias always starts, because the reference itself pulls the replica on.
-At tt the current is within 1 % 20 ns after the ramp. The two extreme
-corners take 300 to 360 ns, a few time constants of the gate line (6.8 pF
-against the replica's 1/gm of 20 kOhm, about 140 ns).
+The slowest points take 280 to 360 ns, a few time constants of the gate line
+(6.8 pF against the replica's 1/gm of 20 kOhm, about 140 ns).
 
 Sign-off items
 --------------

@@ -35,8 +35,8 @@ Findings
        (``dac16_linear``).
      - tcltest placement-point-symmetric and placement-linear; sign-off run:
        drc and lvs of ``dac16`` and ``dac16_linear``, inl_steps and inl_sum
-       in four directions (at most 0.255 mLSB), and the linear_placement
-       fault, caught by inl_steps with 52.4 to 64.5 mLSB.
+       in four directions (at most 0.250 mLSB), and the linear_placement
+       fault, caught by inl_steps with 51.8 to 62.6 mLSB.
    * - 2
      - cascode_l_cut cannot fail rout_ac, because the long source alone keeps
        the cell far above 5 MOhm, and a source short enough to fall under it
@@ -107,18 +107,20 @@ Findings
      - The row is kept as specified. The settle bench also prints
        t_settle_rvg_ns with the virtual ground behind 1 kOhm, which gates
        nothing.
-     - Sign-off run: t_settle_ns at most 0.633 ns (ss, -40 C);
-       t_settle_rvg_ns at most 1.060 ns (ff, 85 C).
+     - Sign-off run: t_settle_ns at most 0.641 ns (ss, -40 C);
+       t_settle_rvg_ns at most 1.059 ns (ff, 85 C).
 
 The review also found the following holding, and the sign-off run confirms
-those that concern the cells built so far. Both methods of output
-resistance agree within 7 % at every point (202.5 to 800.0 MOhm at 1 kHz,
-192.6 to 750.7 MOhm from the slope). Headroom holds at all nine points, with
-the source at least 0.124 V above its saturation voltage (ff, -40 C) and
-vcasc between 0.170 and 0.282 V. One cell carries 9.73 to 9.93 uA, so 16
-cells would give 155.7 to 158.9 uA. The gm/I of the source is 5.66 /V at
-tt, -40 C (study run of source_alone), which gives a current sigma of 0.39 %
-for one cell.
+those that concern the cells built so far, now with the bias that draws the
+reference out of the replica. Both methods of output resistance agree
+within 7 % at every point (128.3 to 371.7 MOhm at 1 kHz, 128.1 to
+349.9 MOhm from the slope). Headroom holds at all nine points, with the
+source at least 0.069 V above its saturation voltage (ss, -40 C) and vcasc
+between 0.222 and 0.335 V. One cell carries 9.991 to 9.997 uA, so 16 cells
+give 159.85 to 159.95 uA. The first bias gave 202.5 MOhm at least, a source
+margin of 0.124 V and 9.73 to 9.93 uA a cell. The gm/I of the source is
+5.48 /V at tt, -40 C (headroom bench), which gives a current sigma of
+0.38 % for one cell.
 
 Second review of the plan
 -------------------------
@@ -355,8 +357,9 @@ Found while building
      - medium
      - The switch pair stands on the cascode and shares its drain bar (node
        c). A head is 7.2 um wide, the row of 16 is 134.5 um, and
-       ``dac16`` is 16012 um2. rout is unchanged and the slower settling
-       edge moved from 0.638 to 0.633 ns.
+       ``dac16`` was 16012 um2 (16248 um2 with the bias of this
+       release). rout was unchanged and the slower settling edge moved from
+       0.638 to 0.633 ns.
      - Sign-off run: area of ``dac16``; drc and lvs of ``ucell`` and
        ``ucell_narrow``.
    * - B7

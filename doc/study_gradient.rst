@@ -8,8 +8,8 @@ inl_steps and inl_sum put a plane of Vth over the extracted block, with a
 slope of 10 mV over the 82.53 um between the centres of the outermost active
 source columns (columns 1 and 8 at a pitch of 11.79 um), turned to 0, 45, 90
 and 135 degrees. Both rows allow 0.02 LSB of endpoint INL. On the sign-off
-run the worst figure is 0.255 mLSB, about 80 times inside the limit. The same
-bench on the linear placement gives 52 to 64 mLSB, so the linear_placement
+run the worst figure is 0.250 mLSB, about 80 times inside the limit. The same
+bench on the linear placement gives 52 to 63 mLSB, so the linear_placement
 fault is caught.
 
 The inl bench
@@ -98,13 +98,13 @@ to the centre of its corner sites. It gates nothing.
 .. include:: study_gradient_tables.rst
 
 The sign-off run (``signoff run signoff/dac16.toml``) judged the same nine
-points on ``dac16``: inl_steps is 0.194 to 0.255 mLSB and inl_sum 0.194 to
-0.255 mLSB, worst at ff, -40 C along the rows.
+points on ``dac16``: inl_steps is 0.193 to 0.250 mLSB and inl_sum 0.193 to
+0.250 mLSB, worst at ff, -40 C along the rows.
 
 Of the worst figure, about two thirds is present without any gradient
 (column "No gradient"). It comes from the drawn block and the second-order
 terms of the square law, and the plane adds less than 0.1 mLSB. The two
-codings agree to within 0.4 uLSB. The cells draw their current from vdd at
+codings agree to within 0.6 uLSB. The cells draw their current from vdd at
 every code, only its path to the outputs changes, so the vdd drop does not
 depend on the code and the stepped coding sees almost nothing that the summed
 one misses.
@@ -117,13 +117,13 @@ fill the grid in raster order from the bottom left. Along 90 degrees the four
 rows of blocks sit at -17.28, -5.76, 5.76 and 17.28 um from the centre, where
 the plane's slope of 0.1212 mV/um gives -2.09, -0.70, 0.70 and 2.09 mV. At
 code 8 the first two rows of blocks are on, and their offsets add to
-4 x (-2.09) + 4 x (-0.70) = -11.17 mV. With gm/I of 5.14 /V (ss, 27 C) that
-is 0.057 LSB, against 0.0566 LSB from the bench. Along 0 degrees the first
-row of blocks reaches -5.71 mV at code 2, or 0.029 LSB by hand and 0.0287 LSB
-from the bench.
+4 x (-2.09) + 4 x (-0.70) = -11.17 mV. With gm/I of 5.04 /V (ss, 27 C) that
+is 0.0563 LSB, against 0.0555 LSB from the bench. Along 0 degrees the first
+row of blocks reaches -5.71 mV at code 2, or 0.0288 LSB by hand and
+0.0282 LSB from the bench.
 
 The fault linear_placement draws ``dac16`` itself with ``-place linear``.
-The sign-off run catches it on inl_steps with 52.4 to 64.5 mLSB, worst at ff,
+The sign-off run catches it on inl_steps with 51.8 to 62.6 mLSB, worst at ff,
 -40 C.
 
 The plan expected about 0.13 to 0.15 LSB for this fault. That figure assumed
@@ -138,8 +138,8 @@ Quadratic gradient
 For the bowl, every quarter of a quad-quad cell sits at the same distance
 from the centre, so the quad-quad placement does not cancel a quadratic
 gradient; it only orders the cells. The switching sequence balances the
-squared distances of the cells, and the bowl gives 20 to 24 mLSB on
-``dac16`` against 23 to 28 mLSB on ``dac16_linear`` (``make
+squared distances of the cells, and the bowl gives 19 to 23 mLSB on
+``dac16`` against 22 to 27 mLSB on ``dac16_linear`` (``make
 gradient-study``). The reference paper
 (section III.A) says the same: quad-quad placement cancels the errors of a
 linear gradient, and the quadratic error remains. The Q2 random-walk switching
@@ -151,12 +151,12 @@ Hand check
 
 The hand-check columns give the span of the applied offsets (10 mV at every
 point), gm/I from the 1 mV step and gm/Id from the device's operating point.
-The two gm/I values differ by 3 to 6 %, because the kit's mobility term
+The two gm/I values differ by 2 to 6 %, because the kit's mobility term
 depends on Vth as well as on the overdrive, so a shift of delvto is not quite
 a shift of the gate voltage. The ratio of the measured to the predicted
 change of one quarter is 0.99 at every point. At -40 C the operating-point
-gm/Id is 5.6 to 5.7 /V, which matches the 5.7 /V of the matching
-calculation.
+gm/Id is 5.4 to 5.5 /V, which matches the gm/I of the headroom bench that the
+matching calculation uses.
 
 Tests
 -----

@@ -13,86 +13,86 @@
      - Bowl
      - Bowl, sum
    * - tt, -40 C
-     - 0.252
-     - 0.218
-     - 0.185
-     - 0.216
-     - 0.252
-     - 0.164
-     - 24.04
-     - 24.04
-   * - tt, 27 C
+     - 0.247
      - 0.217
-     - 0.190
-     - 0.162
+     - 0.187
+     - 0.215
+     - 0.247
+     - 0.170
+     - 23.21
+     - 23.21
+   * - tt, 27 C
+     - 0.215
+     - 0.189
+     - 0.163
      - 0.188
-     - 0.218
-     - 0.145
-     - 21.44
-     - 21.44
+     - 0.215
+     - 0.147
+     - 21.02
+     - 21.02
    * - tt, 85 C
-     - 0.197
+     - 0.195
      - 0.172
      - 0.148
      - 0.171
-     - 0.197
-     - 0.133
-     - 19.84
-     - 19.84
+     - 0.196
+     - 0.134
+     - 19.60
+     - 19.60
    * - ss, -40 C
-     - 0.249
-     - 0.216
-     - 0.182
-     - 0.214
-     - 0.249
-     - 0.162
-     - 23.84
-     - 23.84
-   * - ss, 27 C
+     - 0.242
      - 0.215
-     - 0.187
-     - 0.160
-     - 0.186
-     - 0.215
-     - 0.143
-     - 21.26
-     - 21.26
-   * - ss, 85 C
-     - 0.194
-     - 0.170
-     - 0.146
+     - 0.185
+     - 0.213
+     - 0.243
      - 0.169
-     - 0.194
-     - 0.131
-     - 19.66
-     - 19.66
-   * - ff, -40 C
-     - 0.255
-     - 0.221
+     - 22.97
+     - 22.97
+   * - ss, 27 C
+     - 0.212
      - 0.187
-     - 0.219
-     - 0.255
-     - 0.166
-     - 24.24
-     - 24.24
-   * - ff, 27 C
-     - 0.220
-     - 0.192
-     - 0.164
-     - 0.191
-     - 0.221
+     - 0.161
+     - 0.185
+     - 0.212
      - 0.146
-     - 21.63
-     - 21.63
+     - 20.81
+     - 20.81
+   * - ss, 85 C
+     - 0.193
+     - 0.170
+     - 0.147
+     - 0.169
+     - 0.193
+     - 0.133
+     - 19.40
+     - 19.40
+   * - ff, -40 C
+     - 0.250
+     - 0.220
+     - 0.189
+     - 0.218
+     - 0.250
+     - 0.171
+     - 23.45
+     - 23.45
+   * - ff, 27 C
+     - 0.218
+     - 0.192
+     - 0.165
+     - 0.190
+     - 0.218
+     - 0.149
+     - 21.23
+     - 21.23
    * - ff, 85 C
-     - 0.199
-     - 0.175
+     - 0.198
+     - 0.174
      - 0.150
      - 0.173
-     - 0.200
-     - 0.134
-     - 20.02
-     - 20.02
+     - 0.199
+     - 0.135
+     - 19.80
+     - 19.80
 
 .. list-table:: Endpoint INL of ``dac16_linear`` in mLSB (make gradient-study)
    :header-rows: 1
@@ -107,86 +107,86 @@
      - Bowl
      - Bowl, sum
    * - tt, -40 C
-     - 32.460
-     - 62.409
-     - 63.942
-     - 44.997
-     - 63.943
-     - 1.250
-     - 27.72
-     - 27.72
+     - 31.425
+     - 60.419
+     - 61.933
+     - 43.579
+     - 61.934
+     - 1.245
+     - 26.77
+     - 26.77
    * - tt, 27 C
-     - 28.993
-     - 55.738
-     - 57.105
-     - 40.185
-     - 57.105
-     - 1.119
-     - 24.73
-     - 24.73
+     - 28.462
+     - 54.716
+     - 56.074
+     - 39.457
+     - 56.075
+     - 1.118
+     - 24.24
+     - 24.24
    * - tt, 85 C
-     - 26.853
-     - 51.617
-     - 52.881
-     - 37.212
-     - 52.882
+     - 26.549
+     - 51.036
+     - 52.295
+     - 36.798
+     - 52.295
      - 1.036
-     - 22.88
-     - 22.88
+     - 22.61
+     - 22.61
    * - ss, -40 C
-     - 32.194
-     - 61.897
-     - 63.417
-     - 44.628
-     - 63.417
-     - 1.236
-     - 27.49
-     - 27.49
+     - 31.112
+     - 59.818
+     - 61.318
+     - 43.146
+     - 61.318
+     - 1.231
+     - 26.49
+     - 26.49
    * - ss, 27 C
-     - 28.744
-     - 55.257
-     - 56.612
-     - 39.838
-     - 56.612
+     - 28.182
+     - 54.179
+     - 55.523
+     - 39.069
+     - 55.524
      - 1.106
-     - 24.51
-     - 24.51
+     - 24.00
+     - 24.00
    * - ss, 85 C
-     - 26.606
-     - 51.142
-     - 52.394
-     - 36.870
-     - 52.394
-     - 1.023
-     - 22.67
-     - 22.67
+     - 26.280
+     - 50.516
+     - 51.763
+     - 36.424
+     - 51.763
+     - 1.024
+     - 22.37
+     - 22.37
    * - ff, -40 C
-     - 32.724
-     - 62.919
-     - 64.465
-     - 45.365
-     - 64.466
-     - 1.265
-     - 27.96
-     - 27.96
+     - 31.743
+     - 61.032
+     - 62.561
+     - 44.020
+     - 62.561
+     - 1.259
+     - 27.05
+     - 27.04
    * - ff, 27 C
-     - 29.240
-     - 56.213
-     - 57.593
-     - 40.527
-     - 57.593
-     - 1.132
-     - 24.95
-     - 24.94
+     - 28.742
+     - 55.257
+     - 56.628
+     - 39.846
+     - 56.629
+     - 1.131
+     - 24.49
+     - 24.49
    * - ff, 85 C
-     - 27.094
-     - 52.082
-     - 53.358
-     - 37.547
-     - 53.359
-     - 1.048
-     - 23.09
-     - 23.09
+     - 26.817
+     - 51.551
+     - 52.822
+     - 37.169
+     - 52.823
+     - 1.047
+     - 22.84
+     - 22.84
 
 .. list-table:: Hand check of ``dac16`` (make gradient-study)
    :header-rows: 1
@@ -199,56 +199,56 @@
      - Order probe (mLSB)
    * - tt, -40 C
      - 10.000
-     - 5.800
-     - 5.630
-     - 0.993
-     - 0.249
+     - 5.617
+     - 5.481
+     - 0.994
+     - 0.244
    * - tt, 27 C
      - 10.000
-     - 5.180
-     - 4.950
+     - 5.086
+     - 4.874
      - 0.994
-     - 0.215
+     - 0.213
    * - tt, 85 C
      - 10.000
-     - 4.797
-     - 4.522
+     - 4.744
+     - 4.479
      - 0.994
-     - 0.195
+     - 0.193
    * - ss, -40 C
      - 10.000
-     - 5.752
-     - 5.576
-     - 0.993
-     - 0.246
+     - 5.561
+     - 5.420
+     - 0.994
+     - 0.240
    * - ss, 27 C
      - 10.000
-     - 5.135
-     - 4.902
+     - 5.036
+     - 4.821
      - 0.994
-     - 0.212
+     - 0.210
    * - ss, 85 C
      - 10.000
-     - 4.752
-     - 4.476
+     - 4.695
+     - 4.429
      - 0.994
-     - 0.192
+     - 0.191
    * - ff, -40 C
      - 10.000
-     - 5.848
-     - 5.683
-     - 0.993
-     - 0.252
+     - 5.674
+     - 5.543
+     - 0.994
+     - 0.247
    * - ff, 27 C
      - 10.000
-     - 5.225
-     - 4.999
+     - 5.137
+     - 4.928
      - 0.994
-     - 0.218
+     - 0.215
    * - ff, 85 C
      - 10.000
-     - 4.840
-     - 4.568
+     - 4.792
+     - 4.530
      - 0.994
-     - 0.197
+     - 0.196
 

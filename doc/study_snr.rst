@@ -90,12 +90,14 @@ every selector gives the loop's own 57.37 dB, the same as 16 equal cells.
 The 0.63 dB gap to equation 1 belongs to the loop and the FFT, not to the
 cells: equation 1 assumes white quantization noise of uniform density.
 
-With the Monte Carlo set (one draw of 16 cells with a sigma of 0.43 to
-0.44 %, where the kit's law gives 0.34 % at 27 C) the normal order loses
-1.6 dB. Its
+With the Monte Carlo set (one draw of 16 cells with a sigma of 0.45 %, where
+the kit's law gives 0.33 % at 27 C) the normal order loses 0.74 dB. Its
 spectrum shows the harmonics of the static INL and a raised floor in the
-band. Barrel shift loses 1.2 dB, and DWA 0.01 dB, because DWA moves the
-mismatch error out of the band with a first-order high-pass shape.
+band. Barrel shift loses 0.22 dB, and DWA less than 0.01 dB, because DWA
+moves the mismatch error out of the band with a first-order high-pass shape.
+The draw depends on the order of the devices in the extracted netlist, so
+the bias of this release gave a different set of 16 cells from the first
+one, which lost 1.6 dB in the normal order.
 
 Equation 7 against the loop
 ---------------------------
@@ -103,8 +105,8 @@ Equation 7 against the loop
 Equation 7 gives the sigma of the output error for code K as sigma(cell)
 times the root of K over 2 root nl. With the Monte Carlo set's sigma, the
 mean code of the record (8.0) and all of the error counted in the band, it
-leaves 44.3 dB at tt, or 44.1 dB with the noise of equation 1 added (column
-"Eq. 1 with eq. 7"). That is 11.6 dB below the 55.7 dB that the loop gives
+leaves 44.0 dB at tt, or 43.9 dB with the noise of equation 1 added (column
+"Eq. 1 with eq. 7"). That is 12.6 dB below the 56.6 dB that the loop gives
 with the normal order. Two terms account for most of the difference.
 The factor 1 / (2 root nl) is 1.94 times the 1 / 16 that a full scale of 16
 cells gives, which is 5.8 dB. And the part of each code's error that grows

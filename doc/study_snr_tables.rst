@@ -19,35 +19,35 @@
      - 57.37
      - 57.37
      - 57.37
-     - 55.74
-     - 56.21
-     - 57.36
+     - 56.63
+     - 57.15
+     - 57.37
      - 57.37
      - 58.00
      - 0.63
-     - 0.437
-     - 44.09
+     - 0.449
+     - 43.86
    * - ss
      - 57.37
      - 57.37
      - 57.37
-     - 55.77
-     - 56.23
-     - 57.36
+     - 56.65
+     - 57.16
+     - 57.37
      - 57.37
      - 58.00
      - 0.63
-     - 0.433
-     - 44.16
+     - 0.445
+     - 43.94
    * - ff
      - 57.37
      - 57.37
      - 57.37
-     - 55.72
-     - 56.20
-     - 57.36
+     - 56.62
+     - 57.15
+     - 57.37
      - 57.37
      - 58.00
      - 0.63
-     - 0.441
-     - 44.02
+     - 0.454
+     - 43.78
