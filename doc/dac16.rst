@@ -523,7 +523,8 @@ not started or is still moving in the last microsecond.
 
 A negative time means that the current is within 1 % before the ramp ends.
 The final current is 159.83 to 159.94 uA, the full scale of the sign-off
-run.
+run. The extracted cells differ by 0.012 % (sigma, SNR study), so the array
+current within 1 % stands for every cell's.
 
 The bias always starts, because the reference itself pulls the replica on.
 The slowest points take 280 to 360 ns, a few time constants of the gate line
