@@ -303,17 +303,18 @@ each device from the seed in the order of the netlist, and the extracted
 netlist of this release has a different bias, so these are not the draws
 that gave 0.294 to 0.362 % with the first bias. A run of 300 samples at tt,
 -40 C (``signoff sim signoff/dac16.toml mc --corner tt --at temp=-40
---samples 300``) gives 0.388 %, 6 % above the law of 0.366 %, close to the
-5 % by which the long run of the first bias lay above it. A 40-sample sigma
+--samples 300``) gives 0.388 %, 6 % above the law of 0.366 %, and the
+500 samples of the long run below give 0.382 % for the same deviation. A 40-sample sigma
 spreads by about 11 %, so the sign-off figure lies two of those above the
 300-sample value. ``make mc N=40`` runs the same samples outside the
 sign-off and writes a pooled report to build/mc.
 
 The long run, ``make mc-long N=500`` at tt, gives a pooled unit sigma of
-0.406 % at -40 C, 0.362 % at 27 C and 0.335 % at 85 C, and every one of the
-1500 samples keeps its INL under 0.05 LSB (worst 0.025 LSB). The kit's law,
-5.856 mV um over the root of the 72 um2 source times gm/Id, gives 0.388,
-0.341 and 0.312 %. The report is doc/mc_long.rst, and the runs behind it are
+0.393 % at -40 C, 0.354 % at 27 C and 0.329 % at 85 C, and every one of the
+1500 samples keeps its INL under 0.05 LSB (worst 0.026 LSB). The kit's law,
+5.856 mV um over the root of the 72 um2 source times gm/Id, gives 0.378,
+0.336 and 0.309 %. With the first bias the same run gave 0.406, 0.362 and
+0.335 %. The report is doc/mc_long.rst, and the runs behind it are
 in the design review (Matching runs). At corners outside the specification
 (ss, -40 C and ff, 85 C at 1.62 V, and both passive crossings) every row of
 the block still holds, as the corner crossing study

@@ -475,11 +475,11 @@ is doc/mc_long.rst, with the histogram doc/mc_long.png:
 .. include:: mc_long.rst
 
 The pooled sigma takes every cell of every sample against its own sample's
-mean, with 15 degrees of freedom a sample. It lies 4.5 to 7.5 % above the
+mean, with 15 degrees of freedom a sample. It lies 3.8 to 6.5 % above the
 kit's law (5.856 mV um over the root of the 72 um2 of a cell's source, times
 gm/Id at the operating point of the schematic's headroom bench). Most of the
 difference is the kit's mismatch model itself: the mismatch shifts delvto,
-and a 1 mV shift of delvto moves the current 3.0 to 6.1 % more than gm/Id
+and a 1 mV shift of delvto moves the current 2.5 to 5.9 % more than gm/Id
 predicts at tt (hand check of the gradient study), because the kit's
 mobility term depends on Vth as well as on the overdrive. The report stops
 if the ratio leaves a factor of 1.33, so a factor of 2 in either the bench
@@ -488,5 +488,5 @@ or the law is caught.
 The INL arithmetic of the mc bench, written in ngspice's control language,
 was compared once with the Tcl arithmetic of the inl bench: with mismatch
 off (``signoff sim signoff/dac16.toml mc --samples 0 --corner tt --at
-temp=27``) the mc bench prints 0.1448 mLSB, and the inl bench gives 0.1448
+temp=27``) the mc bench prints 0.1473 mLSB, and the inl bench gives 0.1473
 mLSB without a gradient at the same point (``make gradient-study``).

@@ -16,34 +16,34 @@
      - gm/I (1/V)
    * - tt, -40 C
      - 500
-     - 0.406
-     - 0.388
-     - 1.045
-     - 0.418
+     - 0.393
+     - 0.378
+     - 1.038
+     - 0.382
      - 1.000
      - 1.000
-     - 0.0251
-     - 156
-     - 5.627
+     - 0.0259
+     - 335
+     - 5.482
    * - tt, 27 C
      - 500
-     - 0.362
-     - 0.341
-     - 1.061
-     - 0.373
+     - 0.354
+     - 0.336
+     - 1.051
+     - 0.344
      - 1.000
      - 1.000
-     - 0.0223
-     - 156
-     - 4.948
+     - 0.0231
+     - 335
+     - 4.874
    * - tt, 85 C
      - 500
-     - 0.335
-     - 0.312
-     - 1.075
-     - 0.345
+     - 0.329
+     - 0.309
+     - 1.065
+     - 0.321
      - 1.000
      - 1.000
-     - 0.0206
-     - 152
-     - 4.520
+     - 0.0214
+     - 335
+     - 4.479
