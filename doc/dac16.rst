@@ -559,8 +559,8 @@ check takes about 1 s. The fault ring_deleted, which draws the block without
 its ntap ring, fails it with "ntap ring around -10.125 0 124.405 84.52 is
 missing".
 
-On this machine (8 cores) ``make dac16`` takes 31 s from a clean tree, and
-two runs of .ci/run on a clean clone took 1178 s and 1398 s. Of the
-sign-off run, the spec check took 576 s and 656 s, most of it the 360 runs
-of the mc bench, and the faults 518 s and 643 s, most of it the inl bench at
-nine points under linear_placement.
+On this machine (8 cores) ``make dac16`` takes 21 s from a clean tree, and
+.ci/run on a clean clone of this release took 1490 s. Of the sign-off run,
+the spec check took 851 s, most of it the 360 runs of the mc bench, and the
+faults 552 s, most of it the inl bench at nine points under
+linear_placement.
