@@ -86,3 +86,27 @@ proc miss {name description args} {
         incr tcltest::numTests(Failed)
     }
 }
+
+# Return the committed bench with its cell, array, bias and reference lines
+# replaced by the given lines, and vdd set as signoff would set it.
+proc swapped {bench lines} {
+    set in [open [file join $::root benches $bench.sp]]
+    set text [read $in]
+    close $in
+    set deck {}
+    set placed 0
+    foreach line [split $text \n] {
+        if {[regexp {^(Xbias|Xcell|Xdac|Iref|Bref)2? } $line]} {
+            if {!$placed} {
+                lappend deck {*}$lines
+                set placed 1
+            }
+            continue
+        }
+        lappend deck $line
+        if {[llength $deck] == 1} {
+            lappend deck {.param vdd=1.8}
+        }
+    }
+    return [join $deck \n]
+}

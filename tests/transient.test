@@ -1,29 +1,5 @@
 namespace import ::tcltest::*
 
-# Return the committed bench with its array and reference lines replaced by
-# the given lines, and vdd set as signoff would set it.
-proc rewired {bench lines} {
-    set in [open [file join $::root benches $bench.sp]]
-    set text [read $in]
-    close $in
-    set deck {}
-    set placed 0
-    foreach line [split $text \n] {
-        if {[regexp {^(Xdac|Iref|Bref) } $line]} {
-            if {!$placed} {
-                lappend deck {*}$lines
-                set placed 1
-            }
-            continue
-        }
-        lappend deck $line
-        if {[llength $deck] == 1} {
-            lappend deck {.param vdd=1.8}
-        }
-    }
-    return [join $deck \n]
-}
-
 proc missing {found keys} {
     lmap key $keys {expr {[dict exists $found $key] ? [continue] : $key}}
 }
@@ -63,7 +39,7 @@ proc recovery {kick tau band} {
 
 proc kicked {} {
     if {![info exists ::kickfound]} {
-        set ::kickfound [spice kick-rc [rewired kick [kicklines {10k 20k} {10k 20k}]]]
+        set ::kickfound [spice kick-rc [swapped kick [kicklines {10k 20k} {10k 20k}]]]
     }
     return $::kickfound
 }
@@ -93,13 +69,13 @@ test kick-outp {an outp current of 0.4 ns up and 0.2 ns down settles into 1 %} -
 } -result {ok ok}
 
 test kick-line-drifting {an iref line of 1 us is still moving at the end of its phase} -body {
-    set found [spice kick-line-drifting [rewired kick [kicklines {100k 100k} {10k 20k}]]]
+    set found [spice kick-line-drifting [swapped kick [kicklines {100k 100k} {10k 20k}]]]
     list [regexp -line {^error: iref has not settled} [dict get $found output]] \
         [missing $found {iref_recover_on_ns iref_recover_off_ns vcasc_recover_on_ns}]
 } -result {1 {iref_recover_on_ns iref_recover_off_ns}}
 
 test kick-outp-unsettled {an outp current of 10 ns has not settled before the off edge} -body {
-    set deck [string map {{Ron db son 4k} {Ron db son 100k}} [rewired kick [kicklines {10k 20k} {10k 20k}]]]
+    set deck [string map {{Ron db son 4k} {Ron db son 100k}} [swapped kick [kicklines {10k 20k} {10k 20k}]]]
     set found [spice kick-outp-unsettled $deck]
     list [regexp -line {^error: outp current has not settled} [dict get $found output]] \
         [missing $found {t_outp_on_ns t_outp_off_ns iref_recover_on_ns}]
@@ -116,26 +92,26 @@ proc charged {source} {
 }
 
 test startup-step {a source switched on at 0 settles tau ln(100) later, counted from the end of the ramp} -body {
-    set found [spice startup-step [rewired startup [charged {pwl(0 0 1n 10u)}]]]
+    set found [spice startup-step [swapped startup [charged {pwl(0 0 1n 10u)}]]]
     list [within $found t_start_ns [expr {300 * log(100) + 0.5 - 1000}] 0.01] \
         [within $found i_start_ua 160 0.001]
 } -result {ok ok}
 
 test startup-ramp {a source ramped with vdd settles after the ramp by its lag} -body {
-    set found [spice startup-ramp [rewired startup [charged {pwl(0 0 1u 10u)}]]]
+    set found [spice startup-ramp [swapped startup [charged {pwl(0 0 1u 10u)}]]]
     set lag [expr {0.3 * (1 - exp(-1 / 0.3))}]
     list [within $found t_start_ns [expr {300 * log($lag / 0.01)}] 0.01] \
         [within $found i_start_ua 160 0.001]
 } -result {ok ok}
 
 test startup-dead {a bias that never starts leaves 1 nA and no figure} -body {
-    set found [spice startup-dead [rewired startup {{Ileak 0 outp 1n}}]]
+    set found [spice startup-dead [swapped startup {{Ileak 0 outp 1n}}]]
     list [regexp -line {^error: outp current has not started} [dict get $found output]] \
         [missing $found {t_start_ns i_start_ua}]
 } -result {1 {t_start_ns i_start_ua}}
 
 test startup-slow {a node of 1.5 us is still rising in the last 1 us} -body {
-    set deck [string map {{Cg g 0 30p} {Cg g 0 150p}} [rewired startup [charged {pwl(0 0 1n 10u)}]]]
+    set deck [string map {{Cg g 0 30p} {Cg g 0 150p}} [swapped startup [charged {pwl(0 0 1n 10u)}]]]
     set found [spice startup-slow $deck]
     list [regexp -line {^error: outp current has not started} [dict get $found output]] \
         [missing $found {t_start_ns i_start_ua}]

@@ -4,10 +4,11 @@
 # vcasc has a branch of its own: a pfet on iref (-copy) copies about one
 # quarter's current into an NMOS diode, whose sink (-mirror, -fingers) pulls
 # the current of the weak vcasc diode (-weak). The copy is drawn at a length
-# of its own, so the placement checks never take it for a source quarter. The replica cascode and the vcasc diode
-# stand in one column, the copy beside them and the NMOS pair in a row, with
-# three m2 rails on the left (ar, iref, vcasc) where the replica quarters
-# join. The caller draws the quarters, beside the rails or on the array's ring.
+# of its own, so the placement checks never take it for a source quarter.
+# The replica cascode and the vcasc diode stand in one column, the copy
+# beside them and the NMOS pair in a row, with three m2 rails on the left
+# (ar, iref, vcasc) where the replica quarters join. The caller draws the
+# quarters, beside the rails or on the array's ring.
 proc haa::bias {args} {
     variable pins
     set command haa::bias
@@ -112,7 +113,7 @@ proc haa::bias {args} {
     rect m1 $nleft $floor $nright [expr {$floor + 0.3}]
     set vsspin [list $nleft $floor $nright [expr {$floor + 0.3}]]
 
-    set levels [dict create nb [expr {$top + 0.8}] vcasc [expr {$top + 1.6}] vbias [expr {$top + 2.4}]]
+    set levels [dict create nb [expr {$top + 0.8}] vcasc [expr {$top + 1.6}] iref [expr {$top + 2.4}]]
     set nbxs {}
     dict for {role p} $units {
         lassign [centre [dict get $p g]] gx gy
@@ -149,7 +150,7 @@ proc haa::bias {args} {
     rect m3 [expr {[tcl::mathfunc::min {*}$nbxs] - 0.25}] [expr {$nb - 0.15}] \
         [expr {[tcl::mathfunc::max {*}$nbxs] + 0.25}] [expr {$nb + 0.15}]
     lassign [centre [dict get $copied g]] gx gy
-    set level [dict get $levels vbias]
+    set level [dict get $levels iref]
     via1 $gx $gy
     rect m2 [expr {$gx - 0.16}] $gy [expr {$gx + 0.16}] $level
     via2 $gx $level

@@ -156,9 +156,9 @@ ${sources}Xdac [join $nets] $cell
 # (vdd and xbias_ar, gate iref) and the dummies (all vdd), all at the size
 # SIZES gives for src, then the heads (only nets of one cell's head) and the
 # bias (only vdd, iref, vcasc, xbias_ar and xbias_nb, the drain of the pfet
-# that feeds the vcasc branch). Every class must hold
-# exactly its count, and a pfet that fits no class stops the sort. Returns a
-# dict of quarters (cell to device names), replica, dummy, heads and bias.
+# that feeds the vcasc branch). Every class must hold exactly its count, and
+# a pfet that fits no class stops the sort. Returns a dict of quarters (cell
+# to device names), replica, dummy, heads and bias.
 proc haa::classify {command devices table sizes} {
     variable pfet
     set cells [dict get $table cells]
