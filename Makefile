@@ -41,12 +41,10 @@ extracted: layout
 
 lef: $(CELLS:%=build/lef/%.lef)
 
-# Magic 8.3.629 crashes in "lef write -hide" on the nfet cells in about one
-# run in six, depending on where address randomisation puts its memory, so the
-# LEF is written with randomisation off and the outcome is repeatable.
+# layout/lef.tcl says which cells get a hidden abstract and why
 build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 	@mkdir -p build/lef build/log
-	CELL=$* setarch -R $(MAGIC) layout/lef.tcl > build/log/$*.lef.log 2>&1 || { tail -20 build/log/$*.lef.log; exit 1; }
+	CELL=$* $(MAGIC) layout/lef.tcl > build/log/$*.lef.log 2>&1 || { tail -20 build/log/$*.lef.log; exit 1; }
 	@test -f $@ || { echo "no LEF written for $*"; exit 1; }
 
 picture: build/gds/dac16.gds

@@ -21,6 +21,10 @@ make test
 
 `make dac16` draws every cell with the package and writes its GDS, its
 schematic netlist, its extracted SPICE netlist and its LEF under build/.
+A cell that holds nwell gets a hidden LEF abstract (one obstruction for each
+routing layer); a cell without nwell gets its full obstruction geometry, as
+Magic 8.3.629 reads an unset rectangle in `lef write -hide` on such a cell
+and can crash (layout/lef.tcl gives the details).
 `make test` runs the unit tests in Magic, then the ring and placement check
 (`make ring-check`), and then `signoff run signoff/dac16.toml`. Only a last
 line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means
