@@ -2,15 +2,17 @@ PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG = signoff/dac16.toml
+SIZES = signoff/sizes.toml
 CELLS = unit_pfet unit_nfet ucell ubias unit_pfet_min unit_nfet_min ucell_narrow ring_ntap ring_ptap route_pair mim1p res6k25 unit_pnp dac16 dac16_linear
 CORNER ?= tt
 N ?= 40
 
-.PHONY: dac16 layout extracted lef views test unit-tests ring-check sim gradient-study snr-study mc mc-long picture help kit clean
+.PHONY: dac16 layout extracted lef views sizes test unit-tests ring-check sim gradient-study snr-study mc mc-long picture help kit clean
 
 help:
 	@echo "make dac16           GDS, schematic netlists, extracted SPICE and LEF of every cell, under build/"
-	@echo "make test            unit tests, the ring check, then signoff run $(CONFIG)"
+	@echo "make test            unit tests, the ring check, then signoff run $(CONFIG) and $(SIZES)"
+	@echo "make sizes           every cell of layout/sizes.list, under build/sizes/"
 	@echo "make ring-check      the rings and the quarter placement of dac16 against tests/cases and cells/"
 	@echo "make sim CORNER=ss   every bench at one corner on the extracted netlists"
 	@echo "make gradient-study  the inl bench on dac16 and dac16_linear at every corner, and the tables of doc/study_gradient.rst"
@@ -54,8 +56,17 @@ views: layout build/lef/dac16.lef
 	cp build/cells/*.spice build/cells/*.placement cells/
 	cp build/lef/dac16.lef lef/
 
-test: unit-tests ring-check
-	signoff run $(CONFIG)
+sizes: build/sizes/drawn
+
+build/sizes/drawn: layout/sizes.list layout/sizelist.tcl $(SIZES) $(wildcard tcl/haarow/*.tcl) | kit
+	@rm -rf build/sizes
+	@mkdir -p build/sizes build/log
+	$(MAGIC) layout/sizelist.tcl > build/log/sizes.log 2>&1 || { tail -5 build/log/sizes.log; exit 1; }
+	@touch $@
+
+# both sign-offs run, so that one failing does not hide the other
+test: unit-tests ring-check sizes
+	signoff run $(CONFIG); first=$$?; signoff run $(SIZES); test $$first -eq 0 -a $$? -eq 0
 
 unit-tests: build/gds/dac16.gds | kit
 	$(MAGIC) tests/all.tcl

@@ -12,6 +12,10 @@ haa::parts {
 }
 set n 16
 set array [haa::array -cell ucell -n $n -place $place -dummies 1 -name $name]
+
+# the block's own ports take the place of the array's
+select top cell
+erase labels
 lassign [dict get $array grid] gx1 gy1 gx2 gy2
 lassign [dict get $array heads] hx1 hy1 hx2 hy2
 lassign [dict get $array pitch] pitchx pitchy

@@ -1,5 +1,6 @@
 set netdir [file join [tcltest::temporaryDirectory] nets]
 set haa::netdir $netdir
+set haa::magdir [tcltest::temporaryDirectory]
 
 proc cells_now {} {
     return [lsort [cellname list allcells]]

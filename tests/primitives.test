@@ -100,7 +100,7 @@ test unit-redraw {drawing a cell again replaces it, also when an earlier run sav
     load redrawn
     select top cell
     set drawn [expr {[lindex [box values] 2] - [lindex [box values] 0]}]
-    list [expr {$wide > 3}] [expr {abs($drawn * 0.005 - [haa::boxwidth [dict get $haa::pins(redrawn) bbox]]) < 0.01}]
+    list [expr {$wide > 3}] [expr {abs($drawn - [haa::boxwidth [dict get $haa::pins(redrawn) bbox]]) < 0.01}]
 } -result {1 1}
 
 # haa::ring
@@ -151,7 +151,7 @@ foreach type {ntap ptap} {
     test ring-$type-encloses {the ring keeps its space from the box and draws nothing inside} -body {
         set ring [haa::ring -type $type -around {1 2 11 7.002} -space 0.5 -name box_$type]
         select top cell
-        set drawn [lmap value [box values] {expr {$value * $haa::grid}}]
+        set drawn [box values]
         box values {*}[haa::corners {*}[dict get $ring inner]]
         select area
         list [inside {0.5 1.5 11.5 7.502} [dict get $ring inner]] [inside [dict get $ring inner] $drawn] \
@@ -300,9 +300,9 @@ test mim-nokit {a type that is not a kit device stops and names it} -body {
     refused {haa::mim -type nokit -c 1p -name bad_mim}
 } -match glob -result {*"nokit" is not a kit device*}
 
-test mim-under {a value under the kit's 2 um square stops and names the minimum} -body {
+test mim-under {a value under the kit's 2 um square stops and names the smallest} -body {
     refused {haa::mim -c 5f -name bad_mim}
-} -match glob -result {*-c 5f is under the kit's minimum 9.5* for cap_mim_m3_1, one 2 um square}
+} -match glob -result {*-c 5f is under the smallest accepted 9.517fF for cap_mim_m3_1, one 2 um square}
 
 test mim-unknown-option {an unknown option stops and names it} -body {
     refused {haa::mim -c 1p -area 500 -name bad_mim}
@@ -343,9 +343,9 @@ test res-nokit {a type that is not a kit device stops and names it} -body {
     refused {haa::res -type nokit -r 6.25k -name bad_res}
 } -match glob -result {*"nokit" is not a kit device*}
 
-test res-under {a value under the kit's shortest body stops and names the minimum} -body {
+test res-under {a value under the shortest body stops and names the smallest} -body {
     refused {haa::res -type res_xhigh_po -r 500 -name bad_res}
-} -match glob -result {*-r 500 is under the kit's minimum 787.* ohm for res_xhigh_po at w 1.41 (l 0.5)}
+} -match glob -result {*-r 500 is under the smallest accepted 802.1 ohm for res_xhigh_po at w 1.41 (l 0.51 um)}
 
 test res-width {a width that the kit does not model stops and lists the kit's widths} -body {
     refused {haa::res -r 6.25k -w 1 -name bad_res}

@@ -117,8 +117,7 @@ proc haa::sequence {side dummies {pitchx 1.0} {pitchy 1.0}} {
 }
 
 proc haa::writeplacement {name generator sites n pitch} {
-    variable netdir
-    set path [file join $netdir $name.placement]
+    set path [file join [folder netdir] $name.placement]
     set out [openview $name placement]
     puts $out "# $name placement, written by $generator"
     puts $out "# sequence: cells in the order that rising codes switch them to outp"
@@ -343,7 +342,66 @@ proc haa::array {args} {
         }
     }
     dict set result pitch [list $pitchx $pitchy]
+
+    # ports: the bias lines, vdd on the first rail and each head's pins
+    set index 0
+    pin vdd m1 {*}[lindex $rails 0] [incr index]
+    foreach net {vbias ar vcasc} {
+        pin $net [expr {$net eq "vcasc" ? "m2" : "m3"}] {*}[dict get $result $net] [incr index]
+    }
+    for {set number 1} {$number <= $n} {incr number} {
+        foreach port {d db outp outn} {
+            set b [dict get $result $port$number]
+            rect m1 {*}$b
+            pin $port$number m1 {*}$b [incr index]
+        }
+    }
     save $name
     writeplacement $name "$command [join $args]" $sites $n [list $pitchx $pitchy]
+    writenetlist $name "$command [join $args]" [arrayports $n] [arraylines $cell $sites]
     return $result
+}
+
+proc haa::arrayports {n} {
+    set ports {vdd vbias ar vcasc}
+    for {set number 1} {$number <= $n} {incr number} {
+        lappend ports d$number db$number outp$number outn$number
+    }
+    return $ports
+}
+
+# The devices of the array from the sizes that haa::cell drew CELL with: the
+# quarters of each cell and of the replica, and each cell's head. Dummy
+# quarters have every terminal on vdd and are left out, as are the units'
+# dummy fingers.
+proc haa::arraylines {cell sites} {
+    variable cellsizes
+    set model sky130_fd_pr__pfet_01v8
+    dict with cellsizes $cell {}
+    set lines {}
+    set heads {}
+    foreach site $sites {
+        lassign $site kind number quarter
+        if {$kind eq "dummy"} {
+            continue
+        }
+        set drain [expr {$kind eq "cell" ? "a$number" : "ar"}]
+        set tag [expr {$kind eq "cell" ? $number : "r"}]
+        for {set f 1} {$f <= [dict get $src nf]} {incr f} {
+            lappend lines [fetline Ms${tag}_${quarter}_$f $drain vbias vdd vdd $model [dict get $src w] [dict get $src l]]
+        }
+        if {$kind eq "cell" && $number ni $heads} {
+            lappend heads $number
+        }
+    }
+    foreach number [lsort -integer $heads] {
+        for {set f 1} {$f <= [dict get $casc nf]} {incr f} {
+            lappend lines [fetline Mc${number}_$f c$number vcasc a$number a$number $model [dict get $casc w] [dict get $casc l]]
+        }
+        for {set f 1} {$f <= [dict get $sw nf]} {incr f} {
+            lappend lines [fetline Mp${number}_$f outp$number d$number c$number c$number $model [dict get $sw w] [dict get $sw l]]
+            lappend lines [fetline Mn${number}_$f outn$number db$number c$number c$number $model [dict get $sw w] [dict get $sw l]]
+        }
+    }
+    return $lines
 }

@@ -170,8 +170,8 @@ proc haa::bias {args} {
     dict set ports vdd $vddpin
     dict set ports nmos [list [expr {$nleft - 0.3}] $floor $nright $ntop]
     dict set ports bbox [list 0 $floor $nright $high]
-    foreach {port layer} {ar m2 vcasc m2 iref m3 vss m1 vdd m1} {
-        pin $port $layer {*}[dict get $ports $port]
+    foreach {port layer index} {vdd m1 1 vss m1 2 iref m3 3 vcasc m2 4 ar m2 5} {
+        pin $port $layer {*}[dict get $ports $port] $index
     }
     save $name
     set pins($name) $ports

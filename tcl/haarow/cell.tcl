@@ -87,6 +87,8 @@ proc haa::cell {args} {
         lappend lines [fetline Mn$f outn db c c $model [dict get $sw w] [dict get $sw l]]
     }
     writenetlist $name "haa::cell $args" {vdd vbias vcasc d db outp outn} $lines
+    variable cellsizes
+    dict set cellsizes $name [dict create src $src casc $casc sw $sw]
     return $name
 }
 

@@ -2,15 +2,26 @@ package provide haarow 0.1
 
 namespace eval haa {
     variable dir [file dirname [info script]]
-    # netlists go here; layout scripts point it at build/cells
-    variable netdir cells
+    # folders for netlists and .mag files; haa::outdir sets both
+    variable netdir ""
+    variable magdir ""
     variable grid 0.005
+    # the largest sizes that the primitives accept, each drawn in the size list
+    variable largest {w 10 l 10 nf 8 dummy 2}
+}
+
+# every length the package takes is in um, and so is a box in Magic's own
+# commands once the package is loaded
+if {[info commands ::magic::units] ne ""} {
+    magic::units microns
 }
 
 # options
 
 # Parse "-name value" pairs against a dict of defaults. Unknown options and
-# options without a value stop with an error that names them.
+# options without a value stop with an error that names them. A value that is
+# itself one of the command's options is taken as a missing value, so that
+# "-w -l 1" names -w rather than drawing with a width of "-l".
 proc haa::options {command defaults arguments} {
     set result $defaults
     set count [llength $arguments]
@@ -26,8 +37,12 @@ proc haa::options {command defaults arguments} {
         if {$i + 1 >= $count} {
             error "$command: option \"$word\" has no value"
         }
+        set next [lindex $arguments [expr {$i + 1}]]
+        if {[string match -* $next] && [dict exists $defaults [string range $next 1 end]]} {
+            error "$command: option \"$word\" has no value (\"$next\" follows it)"
+        }
         incr i
-        dict set result $key [lindex $arguments $i]
+        dict set result $key $next
     }
     return $result
 }
@@ -42,6 +57,15 @@ proc haa::number {command name value} {
 proc haa::count {command name value {least 1}} {
     if {![string is integer -strict $value] || $value < $least} {
         error "$command: $name \"$value\" must be a whole number of at least $least"
+    }
+    return $value
+}
+
+# Stop if VALUE is over HIGH, the largest that the primitive accepts; UNIT
+# follows the number.
+proc haa::atmost {command name value high {unit ""}} {
+    if {$value > $high + 1e-9} {
+        error "$command: $name $value is over the largest accepted [trim $high][expr {$unit eq "" ? "" : " $unit"}]"
     }
     return $value
 }
@@ -116,6 +140,16 @@ proc haa::value {command name text} {
         error "$command: $name \"$text\" is not a value (a number with an optional suffix such as p or k)"
     }
     return [expr {double($number) * [dict get $scales [string tolower $suffix]]}]
+}
+
+# VALUE with a SPICE suffix and four digits, as 147.8k or 14.59p.
+proc haa::suffixed {value} {
+    foreach {suffix scale} {g 1e9 meg 1e6 k 1e3 "" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
+        if {abs($value) >= $scale * 0.99995} {
+            return [format %.4g [expr {$value / $scale}]]$suffix
+        }
+    }
+    return [format %.4g $value]
 }
 
 # kit models
@@ -295,6 +329,44 @@ proc haa::techcap {kind upper lower} {
 
 # hierarchy
 
+# output
+
+# Set both folders, or with no argument return the netlist folder. Until a
+# caller sets them, they are one folder of the process under the system's
+# temporary folder, so that drawing writes nothing into the current folder.
+proc haa::outdir {{folder ""}} {
+    variable netdir
+    variable magdir
+    if {$folder ne ""} {
+        set netdir [file normalize $folder]
+        set magdir $netdir
+    }
+    return [folder netdir]
+}
+
+proc haa::folder {kind} {
+    variable $kind
+    if {[set $kind] eq ""} {
+        set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+        set $kind [file join $temporary haarow-[pid]]
+    }
+    file mkdir [set $kind]
+    return [set $kind]
+}
+
+# The primitives call "save" inside the namespace, where this is found ahead
+# of Magic's. Magic writes a new cell into its current folder, so the save
+# runs from the .mag folder.
+proc haa::save {name} {
+    set here [pwd]
+    cd [folder magdir]
+    try {
+        magic::save $name
+    } finally {
+        cd $here
+    }
+}
+
 # Start cell NAME empty. A copy saved by an earlier run is removed first,
 # because load would read it back and the new drawing would land on top.
 proc haa::fresh {name} {
@@ -306,7 +378,7 @@ proc haa::fresh {name} {
         select area
         delete
     } else {
-        file delete -- $name.mag
+        file delete -- [file join [folder magdir] $name.mag]
         load $name -silent
     }
     select top cell
@@ -377,7 +449,7 @@ proc haa::centre {b} {
 # larger cell, which are not compared on their own.
 proc haa::parts {body} {
     variable netdir
-    set saved $netdir
+    set saved [folder netdir]
     set netdir [file join $saved parts]
     try {
         uplevel 1 $body
@@ -388,14 +460,11 @@ proc haa::parts {body} {
 
 # A view file NAME.EXTENSION in the netlist folder, open for writing.
 proc haa::openview {name extension} {
-    variable netdir
-    file mkdir $netdir
-    return [open [file join $netdir $name.$extension] w]
+    return [open [file join [folder netdir] $name.$extension] w]
 }
 
 proc haa::writenetlist {cell generator ports lines} {
-    variable netdir
-    set path [file join $netdir $cell.spice]
+    set path [file join [folder netdir] $cell.spice]
     set out [openview $cell spice]
     puts $out "* $cell, written by $generator from its parameters"
     puts $out ".subckt $cell [join $ports]"
@@ -416,6 +485,29 @@ proc haa::trim {value} {
 }
 
 # output
+
+# The LEF of CELL. A cell that holds nwell gets a hidden abstract ("lef write
+# -hide"), each routing layer one obstruction over its extent cut back around
+# the pins; a cell without nwell gets its full obstruction geometry. Magic
+# 8.3.629 starts the -hide obstruction pass with nwell, the first routing type
+# of the kit's LEF section, from a rectangle whose y bounds it never sets: a
+# cell with nwell overwrites them, a cell without paints from whatever lay on
+# the stack, and can crash, depending on the machine and the environment.
+proc haa::writelef {cell path} {
+    load $cell -silent
+    select top cell
+    expand
+    select area nwell
+    set hasnwell [expr {"nwell" in [lindex [what -list] 0]}]
+    select clear
+    select top cell
+    file mkdir [file dirname $path]
+    if {$hasnwell} {
+        lef write $path -hide
+    } else {
+        lef write $path
+    }
+}
 
 proc haa::savecell {cell gdsdir} {
     load $cell -silent
@@ -439,3 +531,4 @@ source [file join $haa::dir loop shaper.tcl]
 source [file join $haa::dir loop spectrum.tcl]
 source [file join $haa::dir loop theory.tcl]
 source [file join $haa::dir check.tcl]
+source [file join $haa::dir sizes.tcl]

@@ -7,6 +7,8 @@ namespace eval haa {
     # over the strip (via3.4), the space between units (capm.2a) and the
     # bottom plate's pad for its pin
     variable mimrule {plate 0.2 inset 0.2 strip 0.32 topover 0.005 space 1.2 pad 1.0}
+    # a column of at most this many units of the kit's largest side
+    variable mimunits 8
 }
 
 # A MiM capacitor of value -c as a column of equal square units on one bottom
@@ -32,7 +34,13 @@ proc haa::mim {args} {
     set most [dict get $limits wmax]
     set smallest [mimunit $model $least 1]
     if {$farads < $smallest * (1 - 1e-9)} {
-        error "$command: -c [dict get $o c] is under the kit's minimum [format %.4g [expr {$smallest * 1e15}]]f for $type, one [trim $least] um square"
+        error "$command: -c [dict get $o c] is under the smallest accepted [suffixed $smallest]F for $type, one [trim $least] um square"
+    }
+
+    variable mimunits
+    set largest [expr {$mimunits * [mimunit $model $most $mimunits]}]
+    if {$farads > $largest * (1 + 1e-9)} {
+        error "$command: -c [dict get $o c] is over the largest accepted [suffixed $largest]F for $type, $mimunits units of [trim $most] um square (a value without a suffix is in farads)"
     }
 
     # fewest units that reach the value, each solved on the grid

@@ -6,7 +6,11 @@ namespace eval haa {
     # extend rule), the length that Magic adds to the drawn body when it
     # extracts, the mcon's inset from the sides and ends of the end contact,
     # the m1 overlap of the mcon and the guard ring's space to the resistor
-    variable resrule {endlength 2.16 extracted 0.16 side 0.08 end 0.085 m1side 0.03 m1end 0.06 ringspace 0.48}
+    # the body's least length is the least width of P+poly.1a, which Magic's
+    # rule applies along the body too
+    variable resrule {endlength 2.16 extracted 0.16 side 0.08 end 0.085 m1side 0.03 m1end 0.06 ringspace 0.48 body 0.35}
+    # the longest straight body drawn, in um
+    variable reslength 200
 }
 
 # A straight poly resistor of value -r and width -w (one of the kit's widths)
@@ -15,6 +19,7 @@ namespace eval haa {
 # geometry.
 proc haa::res {args} {
     variable resistors
+    variable resrule
     variable pins
     set command haa::res
     set o [options $command {type res_xhigh_po r "" w "" name res} $args]
@@ -42,10 +47,16 @@ proc haa::res {args} {
     if {$variant eq ""} {
         error "$command: -w $w is not a width that the kit models for $type (known: [join [lsort -real [dict values $widths]] {, }])"
     }
-    set lmin [kitminimum $variant lmin]
+    set lmin [expr {max([kitminimum $variant lmin], [dict get $resrule body] + [dict get $resrule extracted])}]
     set least [resistance $model $w $lmin]
     if {$ohms < $least * (1 - 1e-9)} {
-        error "$command: -r [dict get $o r] is under the kit's minimum [format %.4g $least] ohm for $type at w $w (l [trim $lmin])"
+        error "$command: -r [dict get $o r] is under the smallest accepted [suffixed $least] ohm for $type at w $w (l [trim $lmin] um)"
+    }
+
+    variable reslength
+    set most [resistance $model $w $reslength]
+    if {$ohms > $most * (1 + 1e-9)} {
+        error "$command: -r [dict get $o r] is over the largest accepted [suffixed $most] ohm for $type at w $w (l $reslength um; a value without a suffix is in ohms)"
     }
 
     # the body is linear in l, so two points give the length on the grid

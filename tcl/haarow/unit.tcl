@@ -47,6 +47,13 @@ proc haa::unit {device args} {
     if {$l < $lmin - 1e-9} {
         error "$command: -l $l is under the kit's minimum length $lmin for $device"
     }
+    variable largest
+    foreach key {w l} unit {um um} {
+        atmost $command -$key [dict get $o $key] [dict get $largest $key] $unit
+    }
+    atmost $command -nf $nf [dict get $largest nf]
+    atmost $command -dummy $dummy [dict get $largest dummy]
+    rowcheck $command "" $l $nf $dummy
     if {abs([snapped $w] - $w) > 1e-9 || abs([snapped $l] - $l) > 1e-9} {
         error "$command: -w $w and -l $l must lie on the 5 nm grid"
     }
@@ -69,6 +76,21 @@ proc haa::unit {device args} {
     }
     writenetlist $name "haa::unit $device [join $args]" {d g s b} $lines
     return $ports
+}
+
+# The fingers' diffusion has a tap strip at its left end, and a second at its
+# right end once it is longer than 12 um, so it is kept within 28 um: no part
+# then lies 15 um or more from a tap (LU.2, LU.3). OPTION prefixes the names
+# of the sizes in the message, as "-src " for a device dict.
+proc haa::rowcheck {command option l nf dummy} {
+    variable rule
+    dict with rule {}
+    set gates [expr {$nf + 2 * $dummy}]
+    set row [expr {2 * ($diffend + $contact + $togate) + $gates * $l + ($gates - 1) * (2 * $togate + $contact)}]
+    if {$row > 28.0 + 1e-9} {
+        set names [expr {$option eq "" ? "-nf $nf, -dummy $dummy and -l $l" : "$option nf $nf, dummy $dummy and l $l"}]
+        error "$command: $names make a row of [trim $row] um of fingers; at most 28 um is accepted, so that no part lies 15 um or more from a tap (LU.2, LU.3)"
+    }
 }
 
 # Paint the fingers into the current cell with the diffusion's lower left at

@@ -24,7 +24,7 @@ schematic netlist, its extracted SPICE netlist and its LEF under build/.
 A cell that holds nwell gets a hidden LEF abstract (one obstruction for each
 routing layer); a cell without nwell gets its full obstruction geometry, as
 Magic 8.3.629 reads an unset rectangle in `lef write -hide` on such a cell
-and can crash (layout/lef.tcl gives the details).
+and can crash (haa::writelef gives the details).
 `make test` runs the unit tests in Magic, then the ring and placement check
 (`make ring-check`), and then `signoff run signoff/dac16.toml`. Only a last
 line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means
@@ -100,24 +100,35 @@ stops with a message; the chip machines of this project have Magic 8.3.629.
 | `haa::route -bus -shield` | a bus of parallel tracks between two shield tracks |
 
 ```
-lappend auto_path tcl
+lappend auto_path /path/to/haarow/tcl
 package require haarow
+haa::outdir /tmp/haarow-example
 haa::unit pfet_01v8 -w 2 -l 0.15 -nf 2 -dummy 1 -name unit_pfet
 haa::unit pnp_05v5 -name unit_pnp
 haa::mim -c 1p -name mim1p
 haa::res -type res_xhigh_po -r 6.25k -name res6k25
 haa::cell -src {w 3 l 6} -casc {w 4 l 0.5 nf 2} -sw {w 2 l 0.15} -name ucell
 haa::array -cell ucell -n 16 -place quadquad -dummies 1 -name dac16
+load example
 haa::ring -type ntap -around {0 0 10 10}
-haa::route -bus {outp outn} -shield vss -from {0 0} -length 20
+haa::route -bus {outp outn} -shield vss
 ```
 
 The package runs in `magic -dnull -noconsole` started with the kit's
-magicrc. Each primitive draws its cell with Magic's paint commands and writes
-the cell's netlist from its parameters into `haa::netdir`, so that LVS
-compares two independent views. A device that is not a kit device, a size
-under the kit's minimum, an unknown option or a missing value stops with an
-error that names it, before anything is drawn or written.
+magicrc, from any folder. It is found through `lappend auto_path` with the
+absolute path of the project's tcl/ folder, or with
+`TCLLIBPATH=/path/to/haarow/tcl` in the environment. Loading it sets Magic's
+units to microns, so that a box that `box values` returns is in um like every
+length the primitives take. Each primitive draws its cell with Magic's paint
+commands, saves it, and writes the cell's netlist from its parameters, so
+that LVS compares two independent views. Cells and netlists go to the folder
+that `haa::outdir` names. Until it is called, they go to a folder of the
+process under the system's temporary folder, which `haa::outdir` with no
+argument returns. Loading and drawing write nothing into the current folder
+or the project, and only `make` writes the committed views. A device that is
+not a kit device, a size outside the accepted range, an unknown option or a
+missing value stops with an error that names it, before anything is drawn or
+written. The accepted range of every option is in doc/haarow.rst.
 
 `haa::ring` and `haa::route` without `-name` paint into the edit cell and join
 whatever they overlap there, so a met1 wire that crosses a ring is shorted to
