@@ -10,6 +10,9 @@ namespace eval haa {
         m4 {width 0.3 space 0.3 widespace 0.4 area 0.24 rules {met4.1 met4.2 met4.5b}
             below m3 via via3 pad 0.4 low 0.4}
     }
+    # bounds of a bus, the widths, spaces and lengths in um
+    variable buslimits {nets 16 width 5 space 5 length 2000}
+    variable netname {^[A-Za-z][A-Za-z0-9_\[\]]*$}
 }
 
 # A bus of parallel tracks between two shield tracks, the shields joined at
@@ -20,39 +23,49 @@ namespace eval haa {
 proc haa::route {args} {
     variable metals
     variable pins
+    variable buslimits
+    variable netname
     set command haa::route
     # 0.3 um at 0.3 um is legal on every bus metal, so a bus keeps its pitch
-    # when it changes metal
-    set o [options $command {bus "" shield "" from "" length "" dir h layer m3 width 0.3 space 0.3 name ""} $args]
+    # when it changes metal. The default length is that of route_pair, the
+    # cell that signoff checks, so the bare command draws the checked bus.
+    set o [options $command {bus "" shield "" from {0 0} length 20 dir h layer m3 width 0.3 space 0.3 name ""} $args]
+    set most [dict get $buslimits nets]
 
     # checks
-    foreach key {shield from length} {
-        if {[dict get $o $key] eq ""} {
-            error "$command: option \"-$key\" is required"
-        }
-    }
     set bus [dict get $o bus]
     set shield [dict get $o shield]
+    if {![string is list $bus]} {
+        error "$command: -bus \"$bus\" is not a list of nets"
+    }
     if {[llength $bus] == 0} {
-        error "$command: -bus names no net"
+        error "$command: -bus names no net and must name 1 to $most"
+    }
+    if {[llength $bus] > $most} {
+        error "$command: -bus names [llength $bus] nets and must name 1 to $most"
+    }
+    foreach net $bus {
+        if {![regexp $netname $net]} {
+            error "$command: -bus net \"$net\" is not a net name (a letter, then letters, digits, _ or \[\])"
+        }
     }
     if {[llength [lsort -unique $bus]] != [llength $bus]} {
         error "$command: -bus \"$bus\" names a net twice"
     }
-    if {[llength $shield] != 1} {
+    if {$shield eq ""} {
+        error "$command: option \"-shield\" is required"
+    }
+    if {![string is list $shield] || [llength $shield] != 1 || ![regexp $netname $shield]} {
         error "$command: -shield \"$shield\" is not one net"
     }
     if {$shield in $bus} {
         error "$command: shield \"$shield\" is also a bus net"
     }
     set from [dict get $o from]
-    if {[llength $from] != 2 || ![string is double -strict [lindex $from 0]] || ![string is double -strict [lindex $from 1]]} {
+    if {![string is list $from] || [llength $from] != 2 || ![string is double -strict [lindex $from 0]] || ![string is double -strict [lindex $from 1]]} {
         error "$command: -from \"$from\" is not two numbers"
     }
     set length [number $command -length [dict get $o length]]
-    if {$length <= 0} {
-        error "$command: -length $length must be positive"
-    }
     set dir [dict get $o dir]
     if {$dir ni {h v}} {
         error "$command: -dir \"$dir\" is not h or v"
@@ -65,11 +78,16 @@ proc haa::route {args} {
     lassign [dict get $metal rules] widthrule spacerule widerule
     set width [number $command -width [dict get $o width]]
     set space [number $command -space [dict get $o space]]
-    if {$width < [dict get $metal width] - 1e-9} {
-        error "$command: -width $width is under the $layer minimum width [dict get $metal width] ($widthrule)"
-    }
-    if {$space < [dict get $metal space] - 1e-9} {
-        error "$command: -space $space is under the $layer minimum spacing [dict get $metal space] ($spacerule)"
+    foreach {key value rule} [list width $width $widthrule space $space $spacerule] {
+        set least [dict get $metal $key]
+        set most [dict get $buslimits $key]
+        set range "must lie from $least to $most um"
+        if {$value < $least - 1e-9} {
+            error "$command: -$key $value is under the $layer minimum [dict get {width width space spacing} $key] $least ($rule) and $range"
+        }
+        if {$value > $most + 1e-9} {
+            error "$command: -$key $value is over the [dict get {width "widest track" space "widest spacing"} $key] and $range"
+        }
     }
     if {$width > 3.0 && $space < [dict get $metal widespace] - 1e-9} {
         error "$command: -space $space is under the $layer spacing [dict get $metal widespace] beside tracks wider than 3 um ($widerule)"
@@ -81,9 +99,16 @@ proc haa::route {args} {
     }
     set pad [dict get $metal pad]
     set low [dict get $metal low]
-    set least [expr {max($pad, [upward [expr {[dict get $metal area] / $width}]])}]
+    set least [trim [expr {max($pad, [upward [expr {[dict get $metal area] / $width}]])}]]
+    set most [dict get $buslimits length]
+    if {$length <= 0} {
+        error "$command: -length $length must be positive and lie from $least to $most um"
+    }
     if {$length < $least - 1e-9} {
-        error "$command: -length $length is under [trim $least], the least that holds the shield via and meets the $layer area rule"
+        error "$command: -length $length is under $least, the least that holds the shield via and meets the $layer area rule, and must lie from $least to $most um"
+    }
+    if {$length > $most + 1e-9} {
+        error "$command: -length $length is over the longest bus and must lie from $least to $most um"
     }
 
     set name [dict get $o name]
