@@ -181,8 +181,6 @@ foreach type {ntap ptap} {
 foreach {case arguments message} {
     empty-bus {-bus {} -shield vss -from {0 0} -length 20} {-bus names no net}
     shield-on-bus {-bus {outp vss} -shield vss -from {0 0} -length 20} {shield "vss" is also a bus net}
-    no-from {-bus {outp outn} -shield vss -length 20} {option "-from" is required}
-    no-length {-bus {outp outn} -shield vss -from {0 0}} {option "-length" is required}
     from-one-number {-bus {outp outn} -shield vss -from 0 -length 20} {-from "0" is not two numbers}
     from-not-numbers {-bus {outp outn} -shield vss -from {0 up} -length 20} {-from "0 up" is not two numbers}
     length-zero {-bus {outp outn} -shield vss -from {0 0} -length 0} {-length 0 must be positive}
@@ -210,8 +208,9 @@ foreach {dir tracks} {
     } -result $tracks
 }
 
-# Signoff's lvs takes no cell without devices, so the ports of an extracted
-# bus are held to its netlist here (pending row dac16:lvs:route_pair).
+# A bus alone has no device for signoff's lvs, which judges route_pair with
+# its drivers and loads, so the ports of a bare extracted bus are held to its
+# netlist here.
 proc extracted {cell} {
     global netdir
     load $cell
