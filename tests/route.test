@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 
 proc drawn {} {
     select top cell
-    return [lmap value [box values] {haa::trim [expr {$value * $haa::grid}]}]
+    return [lmap value [box values] {haa::trim $value}]
 }
 
 test route-typed {the bare command paints the 20 um m3 pair at the origin into the edit cell, and draws no cell and writes no netlist} -body {

@@ -63,7 +63,7 @@ foreach width {0.35 0.69 1.41 2.85 5.73} {
         set most [haa::resistance sky130_fd_pr__res_xhigh_po $width $haa::reslength]
         set over [format %.6g [expr {$most * 1.001}]]
         list [string match "*-r $over is over the largest accepted*at w $width*" [refused [list haa::res -r $over -w $width -name bad_long]]] \
-            [expr {![catch {haa::res -r [format %.6g [expr {$most * 0.999}]] -w $width -name long_$width}]}]
+            [expr {![catch {haa::res -r [format %.6g [expr {$most * 0.999}]] -w $width -name long_[string map {. p} $width]}]}]
     } -result {1 1}
 }
 

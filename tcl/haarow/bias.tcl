@@ -25,8 +25,10 @@ proc haa::bias {args} {
     if {[llength $fingers] % 2 != 0 || [lsort [dict keys $fingers]] ne {ref vcasc}} {
         error "$command: -fingers \"$fingers\" must give the fingers of ref and vcasc"
     }
+    variable largest
     dict for {role nf} $fingers {
         count $command "-fingers $role" $nf
+        atmost $command "-fingers $role" $nf [dict get $largest nf]
     }
     set name [dict get $o name]
 

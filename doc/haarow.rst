@@ -1,0 +1,160 @@
+haarow: the package
+===================
+
+``haarow`` draws the matched devices of a current-cell array on sky130A with
+Magic's paint commands. It is loaded in ``magic -dnull -noconsole`` started
+with the kit's magicrc, from any folder, after ``lappend auto_path`` with the
+absolute path of the project's tcl/ folder or with that path in
+``TCLLIBPATH``::
+
+    lappend auto_path /path/to/haarow/tcl
+    package require haarow
+    haa::outdir /path/to/cells
+
+Each primitive draws one cell, saves it and writes its netlist from its own
+parameters, so that LVS compares two views made apart. Both go to the folder
+that ``haa::outdir`` names. Until it is called they go to a folder of the
+process under the system's temporary folder, which ``haa::outdir`` with no
+argument returns, so loading the package and drawing write nothing into the
+current folder or the project. The committed views under cells/ and lef/ are
+written only by ``make``.
+
+Loading the package sets Magic's units to microns. Every length that a
+primitive takes is in um, and so is a box that ``box values`` returns.
+``haa::ring -around`` reads a box as Magic's ``box`` command does, in
+Magic's current units, where each number may carry Magic's own suffix
+(``um``, ``i`` for the 5 nm internal unit, ``l`` for lambda). Capacitance and
+resistance take a SPICE suffix (``1p``, ``6.25k``); a plain number is in
+farads or ohms, so ``-c 1`` is one farad and is refused.
+
+A primitive either draws a cell that passes the kit's DRC and matches its
+netlist, or stops before drawing with an error that names the option, its
+value and the accepted range. An unknown option and an option without its
+value are refused the same way; a value that is itself one of the command's
+options counts as missing, so ``haa::unit pfet_01v8 -w -l 1`` names ``-w``.
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Draws
+   * - ``haa::unit DEVICE -w -l -nf -dummy -name``
+     - one pfet_01v8 or nfet_01v8 as a row of fingers with dummy fingers at
+       each end and its body tap, or one pnp_05v5 in its base and collector
+       rings
+   * - ``haa::mim -c -type -name``
+     - a cap_mim_m3_1 capacitor as a column of equal square units on one
+       bottom plate
+   * - ``haa::res -r -w -type -name``
+     - a straight res_xhigh_po resistor of one of the kit's widths in a ptap
+       guard ring
+   * - ``haa::cell -src -casc -sw -name``
+     - the unit cell: four source quarters, and a head of cascode and
+       switch pair
+   * - ``haa::bias -casc -weak -copy -mirror -fingers -name``
+     - the bias of an array without its replica quarters
+   * - ``haa::array -cell -n -place -dummies -name``
+     - the quarter grid of the cells of ``haa::cell`` with a dummy ring and
+       replica sites, the row of heads, the placement table and the netlist
+   * - ``haa::ring -type -around -space -width -label -name``
+     - a closed ntap or ptap ring outside a box
+   * - ``haa::route -bus -shield -from -length -dir -layer -width -space -name``
+     - a bus of parallel tracks between two shield tracks
+   * - ``haa::outdir ?FOLDER?``
+     - sets the folder for cells and netlists, or returns it
+
+``haa::ring`` and ``haa::route`` without ``-name`` paint into the edit cell.
+To draw them apart from the last primitive's cell, load a new cell first
+(``load example``).
+
+Accepted ranges
+---------------
+
+Every value in this table is refused just past its bound by a test in
+tests/, and the sizes at the bounds are drawn by layout/sizes.list and
+signed off by signoff/sizes.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Option
+     - Accepted
+   * - ``haa::unit`` (pfet_01v8, nfet_01v8)
+     - ``-w``, ``-l``
+     - the kit's minimum (0.42, 0.15 um) to 10 um, on the 5 nm grid
+   * -
+     - ``-nf``, ``-dummy``
+     - 1 to 8 fingers, 0 to 2 dummies at each end
+   * -
+     - row
+     - the row of fingers at most 28 um long, so that every diffusion lies
+       within 15 um of a tap (LU.2, LU.3): (nf + 2 dummy) l + 0.33 (nf + 2
+       dummy - 1) + 0.62 um
+   * - ``haa::unit`` (pnp_05v5)
+     - ``-w``, ``-l``
+     - one of the kit's emitters, 0.68 or 3.4 um square
+   * - ``haa::mim``
+     - ``-c``
+     - one unit of the kit's least side (2 um, 9.517 fF) to eight units of
+       its largest side (30 um, 14.59 pF)
+   * - ``haa::res``
+     - ``-w``
+     - one of the kit's widths: 0.35, 0.69, 1.41, 2.85 or 5.73 um
+   * -
+     - ``-r``
+     - a body of 0.51 um to 200 um; at 1.41 um, 802.1 ohm to 295.5 kohm
+   * - ``haa::cell``, ``haa::bias``
+     - each device's ``w``, ``l``, ``nf``, ``dummy``
+     - as ``haa::unit``
+   * - ``haa::bias``
+     - ``-fingers``
+     - 1 to 8 for each of ref and vcasc
+   * - ``haa::array``
+     - ``-n``
+     - a square number of cells from 4 to 64
+   * -
+     - ``-dummies``
+     - 1 to 3 rings
+   * - ``haa::ring``
+     - ``-width``
+     - 0.41 um (licon.7) to 5 um, on the 5 nm grid
+   * -
+     - ``-space``
+     - 0 to 50 um
+   * -
+     - ``-around``
+     - a box with sides of at most 2000 um, or a cell's name
+   * - ``haa::route``
+     - ``-bus``
+     - 1 to 16 nets
+   * -
+     - ``-length``
+     - the least that holds the shield via and meets the area rule (0.8 um
+       on m3 and m4) to 2000 um, default 20 um
+   * -
+     - ``-width``, ``-space``
+     - the metal's minimum (m2 0.14 um, m3 and m4 0.3 um) to 5 um, default
+       0.3 um
+
+The resistor body is drawn 0.16 um shorter than its l, which Magic adds
+back when it extracts, and Magic's P+poly.1a rule holds the drawn body to
+0.35 um in length as well as in width, so the least l is 0.51 um rather than
+the kit's 0.5 um.
+
+Size list
+---------
+
+layout/sizes.list holds one entry for each signed-off size, ``size NAME
+BODY``, where BODY draws cell NAME. ``make sizes`` draws them all into
+build/sizes (layout/sizelist.tcl), and ``make test`` runs ``signoff run
+signoff/sizes.toml``, which judges drc, lvs, pex and LEF of every listed
+cell and holds each passive of the list within 2 % of its drawn value at tt
+(benches/sizes.sp). The list is read in a safe interpreter that knows only
+``size``, so a stray word, an unbalanced brace, a name given twice or a name
+that differs from the cells of signoff/sizes.toml stops the build, as does an
+entry whose body fails, calls a command that does not exist or draws no
+cell.

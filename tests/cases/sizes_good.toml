@@ -1,0 +1,5 @@
+[library]
+cells = [
+    "case_nfet",
+    "case_pfet",
+]

@@ -1,0 +1,2 @@
+[library]
+cells = ["case_pfet", "case_lost"]
