@@ -26,9 +26,11 @@ routing layer); a cell without nwell gets its full obstruction geometry, as
 Magic 8.3.629 reads an unset rectangle in `lef write -hide` on such a cell
 and can crash (haa::writelef gives the details).
 `make test` runs the unit tests in Magic, then the ring and placement check
-(`make ring-check`), and then `signoff run signoff/dac16.toml`. Only a last
-line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means
-that every failing item is on the list in signoff/pending, which CI prints.
+(`make ring-check`), draws the cells of the size list (`make sizes`), and
+then runs `signoff run signoff/dac16.toml` and `signoff run
+signoff/sizes.toml`. Only a last line of `SIGNOFF PASS` from `signoff` means
+signed off. `SIGNOFF OPEN` means that every failing item is on the list in
+signoff/pending, which CI prints.
 
 Other targets: `make sim CORNER=ss` runs every bench at one corner,
 `make gradient-study` runs the inl bench on `dac16` and `dac16_linear` at
@@ -78,13 +80,13 @@ stops with a message; the chip machines of this project have Magic 8.3.629.
 | Folder | Contents |
 |---|---|
 | tcl/haarow/ | the package, one file a primitive, the ring and placement check, and the placement-table reader, the INL and Monte Carlo arithmetic and the behavioural loop (loop/), which also load in plain tclsh |
-| layout/ | one script a cell, drawn with the package |
+| layout/ | one script a cell, drawn with the package, and the size list sizes.list |
 | cells/ | schematic netlists and placement tables written by the primitives (generated, compared with each build) |
 | benches/ | ngspice decks run by signoff, and the inl and snr benches, Tcl commands that read the extracted netlist |
-| signoff/ | the sign-off configuration, the copied specification and the pending list |
+| signoff/ | the sign-off configurations of dac16 and of the size list, the copied specification and the pending list |
 | tests/ | tcltest files, cases/, fixtures/ and faults/ |
 | lef/ | the LEF view of `dac16` (generated, compared with each build) |
-| doc/ | datasheets, the design review table and studies |
+| doc/ | the package's manual, datasheets, the design review table and studies |
 
 ## Package
 
@@ -97,7 +99,8 @@ stops with a message; the chip machines of this project have Magic 8.3.629.
 | `haa::bias -casc -weak -copy -mirror -fingers` | the bias without its replica quarters: replica cascode ending on iref, and the vcasc branch of a PMOS copy on iref, an NMOS diode and sink, and the vcasc diode |
 | `haa::array -cell -n -place quadquad\|linear -dummies` | the quarter grid with its dummy ring and replica sites, the row of heads and their wiring, and the placement table |
 | `haa::ring -type ntap\|ptap -around BOX` | a closed tap ring outside a box |
-| `haa::route -bus -shield` | a bus of parallel tracks between two shield tracks |
+| `haa::route -bus -shield` | a bus of parallel tracks between two shield tracks, 20 um from the origin on m3 unless told |
+| `haa::outdir FOLDER` | the folder for cells and netlists |
 
 ```
 lappend auto_path /path/to/haarow/tcl
