@@ -142,7 +142,8 @@ Each primitive also draws a small cell that is signed off on its own:
 `unit_pfet`, `unit_nfet`, their `_min` variants at the kit's minimum size,
 `unit_pnp`, `mim1p`, `res6k25`, `ucell_narrow` with the narrowest cascode,
 `ring_ntap` and `ring_ptap` (each around a unit transistor whose body it
-ties), `route_pair`, and `dac16_linear`, the array with linear placement.
+ties), `route_pair` (the default bus with a driver and a load on each track),
+and `dac16_linear`, the array with linear placement.
 
 ## Passives
 
