@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root tcl]
 set status [catch {
     package require haarow
+    source [file join $root layout buscell.tcl]
     set out [file join $root build sizes]
     set haa::netdir [file join $out cells]
     set haa::magdir [file join $out mag]
