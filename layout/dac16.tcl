@@ -24,7 +24,7 @@ set bias [haa::place ${name}_bias $bx $by]
 
 # ntap ring around the grid and the heads, clear of the heads' wells
 set inner [list $hx1 [expr {$gy1 - 0.7}] $hx2 $hy2]
-set ntap [haa::ring -type ntap -around $inner -space 1.3]
+set ntap [haa::ringdraw -type ntap -around $inner -space 1.3]
 lassign [dict get $ntap m1] nbottom ntop nleft nright
 foreach rail [dict get $array rails] {
     lassign $rail x1 y1 x2 y2
@@ -33,7 +33,7 @@ foreach rail [dict get $array rails] {
 }
 
 # ptap ring around the nmos mirror, tied to its vss bar
-set ptap [haa::ring -type ptap -around [dict get $bias nmos] -space 0.5]
+set ptap [haa::ringdraw -type ptap -around [dict get $bias nmos] -space 0.5]
 lassign [dict get $ptap m1] pbottom ptop pleft pright
 lassign [dict get $bias vss] vx1 vy1 vx2 vy2
 haa::rect m1 $vx1 [lindex $pbottom 1] $vx2 $vy2

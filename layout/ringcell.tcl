@@ -8,7 +8,7 @@ proc ringcell {name type device net} {
     set p [haa::place ${name}_fet 0 0]
 
     # clear of the unit's well by the well spacing
-    set ring [haa::ring -type $type -around [dict get $p bbox] -space 1.3]
+    set ring [haa::ringdraw -type $type -around [dict get $p bbox] -space 1.3]
     lassign [dict get $p b] bx1 by1 bx2 by2
     set left [lindex [dict get $ring m1] 2]
     haa::rect m1 [lindex $left 0] $by1 $bx2 [expr {$by1 + 0.3}]

@@ -104,6 +104,6 @@ proc haa::resdraw {kind w l} {
         lappend ends $metal
     }
 
-    set ring [ring -type ptap -around [list 0 -$endlength $w [expr {$body + $endlength}]] -space $ringspace]
+    set ring [ringdraw -type ptap -around [list 0 -$endlength $w [expr {$body + $endlength}]] -space $ringspace]
     return [dict create a [lindex $ends 0] b [lindex $ends 1] vss [lindex [dict get $ring m1] 0] bbox [dict get $ring outer]]
 }

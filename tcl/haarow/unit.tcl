@@ -306,6 +306,6 @@ proc haa::pnpdraw {kind w l} {
     rect [dict get $kind well] {*}$well
 
     # collector ring in the substrate
-    set ring [ring -type ptap -around $well -space $ringspace]
+    set ring [ringdraw -type ptap -around $well -space $ringspace]
     return [dict create c [lindex [dict get $ring m1] 0] b [lindex $base 0] e $emitter bbox [dict get $ring outer]]
 }
