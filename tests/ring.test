@@ -70,8 +70,8 @@ foreach {type unit space rule} {
 
 haa::unit pfet_01v8 -w 0.42 -l 0.15 -name rt_pmin
 haa::unit nfet_01v8 -w 0.42 -l 0.15 -dummy 1 -name rt_nmin
-haa::unit pfet_01v8 -w 20 -l 2 -nf 4 -dummy 2 -name rt_pbig
-haa::unit nfet_01v8 -w 20 -l 2 -nf 4 -dummy 2 -name rt_nbig
+haa::unit pfet_01v8 -w 10 -l 1.95 -nf 8 -dummy 2 -name rt_pbig
+haa::unit nfet_01v8 -w 10 -l 1.95 -nf 8 -dummy 2 -name rt_nbig
 haa::unit pnp_05v5 -name rt_pnp
 haa::res -r 6.25k -name rt_res
 haa::mim -c 1p -name rt_mim

@@ -31,9 +31,9 @@ foreach {key value expected} {
     dummy 3 {*-dummy 3 is over the largest accepted 2*}
 } {
     test usage-unit-$key-over "haa::unit -$key just over its largest is refused" -body {
-        set sizes {w 1 l 1}
-        dict set sizes $key $value
-        refused [list haa::unit nfet_01v8 {*}[concat {*}[lmap {k v} $sizes {list -$k $v}]] -name bad_$key]
+        set given {w 1 l 1}
+        dict set given $key $value
+        refused [list haa::unit nfet_01v8 {*}[concat {*}[lmap {k v} $given {list -$k $v}]] -name bad_$key]
     } -match glob -result $expected
 }
 
