@@ -5,6 +5,7 @@ lappend auto_path [file join $root tcl]
 set status [catch {
     package require haarow
     source [file join $root layout buscell.tcl]
+    source [file join $root layout ringcell.tcl]
     set out [file join $root build sizes]
     set haa::netdir [file join $out cells]
     set haa::magdir [file join $out mag]
