@@ -124,10 +124,14 @@ signed off by signoff/sizes.toml.
      - 0.41 um (licon.7) to 5 um, on the 5 nm grid
    * -
      - ``-space``
-     - 0 to 50 um
+     - 0 to 50 um; by default 1.27 um for ntap (nwell.2a, to a well that may
+       be on another net) and 0.145 um for ptap (diff/tap.3, to a body tap
+       on the box's edge), which keep the ring clean around every cell that
+       the package draws
    * -
      - ``-around``
-     - a box with sides of at most 2000 um, or a cell's name
+     - a box in Magic's current units with sides of at most 2000 um, or the
+       name of a cell in memory, whose bounding box is taken
    * - ``haa::route``
      - ``-bus``
      - 1 to 16 nets
