@@ -39,7 +39,7 @@ proc haa::cell {args} {
         unit pfet_01v8 {*}[unitargs $casc] -name ${name}_casc
         unit pfet_01v8 {*}[unitargs $sw] -name ${name}_sw
     }
-    head ${name}_head ${name}_casc ${name}_sw
+    head ${name}_head ${name}_casc ${name}_sw [dict get $casc nf]
 
     fresh $name
 
@@ -94,30 +94,68 @@ proc haa::unitargs {device} {
     return [list -w [dict get $device w] -l [dict get $device l] -nf [dict get $device nf] -dummy [dict get $device dummy]]
 }
 
+namespace eval haa {
+    # largest accepted device of a current cell: um, fingers, dummies a side
+    variable largest {w 10 l 10 nf 8 dummy 2}
+}
+
 # Size checks ahead of any drawing, so a bad cell draws nothing.
 proc haa::checksize {command option device values} {
+    variable largest
+    variable rule
     set model [kitdevice $command $device]
     foreach key {w l} {
-        number $command "$option $key" [dict get $values $key]
+        set value [number $command "$option $key" [dict get $values $key]]
         set least [kitminimum $model ${key}min]
-        if {[dict get $values $key] < $least - 1e-9} {
-            error "$command: $option $key [dict get $values $key] is under the kit's minimum $least for $device"
+        if {$value < $least - 1e-9} {
+            error "$command: $option $key $value is under the kit's minimum $least for $device"
+        }
+        if {$value > [dict get $largest $key] + 1e-9} {
+            error "$command: $option $key $value is over the largest [dict get $largest $key] um"
+        }
+        if {abs([snapped $value] - $value) > 1e-9} {
+            error "$command: $option $key $value is off the 5 nm grid"
         }
     }
     count $command "$option nf" [dict get $values nf]
     count $command "$option dummy" [dict get $values dummy] 0
+    foreach key {nf dummy} {
+        if {[dict get $values $key] > [dict get $largest $key]} {
+            error "$command: $option $key [dict get $values $key] is over the largest [dict get $largest $key]"
+        }
+    }
+
+    # Magic's LU.3 check reaches 14.915 um out of a tap contact, and a long
+    # unit has a tap strip at each end, so the middle of its diffusion must
+    # lie within that reach of both.
+    dict with rule {}
+    set gates [expr {[dict get $values nf] + 2 * [dict get $values dummy]}]
+    set length [expr {2 * ($diffend + $contact + $togate) + $gates * [dict get $values l] \
+        + ($gates - 1) * (2 * $togate + $contact)}]
+    set longest [expr {2 * (14.915 - $tapspace - ($tapwidth - $contact) / 2.0)}]
+    if {$length > $longest + 1e-9} {
+        error "$command: $option l [dict get $values l] with nf [dict get $values nf] and dummy [dict get $values dummy]\
+            draws a diffusion [trim $length] um long, over the largest [trim $longest] um\
+            that keeps it within 15 um of a tap (LU.3)"
+    }
 }
 
 # Cascode with the switch pair stacked on top, each in its own well. The
 # switch sources sit on the cascode drain bar (node c), so the head is as
 # narrow as the pair and a row of heads matches the source array.
-proc haa::head {name casc sw} {
+proc haa::head {name casc sw fingers} {
     variable pins
+    variable rule
     fresh $name
     set c [place $casc 0 0]
     set cbox [dict get $c d]
     set s $pins($sw)
-    set sy [expr {[lindex $cbox 1] - [lindex [dict get $s s] 1]}]
+
+    # a switch long enough for a second tap strip has a body bar under its
+    # source bar, which would cross the cascode's gate pin, so the pair
+    # stands on that bar instead
+    set lift [expr {[lindex [dict get $s s] 1] - [lindex [dict get $s b] 1]}]
+    set sy [expr {[lindex $cbox 1] - [lindex [dict get $s s] 1] + $lift}]
 
     # the node c strap must clear the cascode's own tap strip, which is node a
     set clear [expr {[lindex [dict get $c b] 2] + 0.3}]
@@ -126,14 +164,19 @@ proc haa::head {name casc sw} {
     set x2 [snapped [expr {$x1 + $swidth + 0.4}]]
     set p [place $sw $x1 $sy]
     set n [place $sw $x2 $sy]
+    if {$lift > 1e-6} {
+        foreach unit [list $p $n] {
+            rect m1 [lindex [dict get $unit b] 0] {*}[lrange [dict get $unit s] 1 end]
+        }
+    }
 
-    # one well for the pair
-    rect nwell [expr {[lindex [dict get $p bbox] 0]}] [expr {$sy - 0.2}] \
-        [expr {[lindex [dict get $n bbox] 2]}] [expr {$sy + [lindex [dict get $s d] 1] - 0.68}]
+    # one well for the pair, as tall as each unit's own
+    lassign [dict get $s well] - wy1 - wy2
+    rect nwell [lindex [dict get $p bbox] 0] [expr {$sy + $wy1}] [lindex [dict get $n bbox] 2] [expr {$sy + $wy2}]
 
     # node c strap, and the cascode's source tied to its well
     set strapx1 [expr {min([lindex $cbox 0], [lindex [dict get $p b] 0])}]
-    set strapx2 [expr {max([lindex [dict get $n s] 2], [lindex [dict get $n b] 2])}]
+    set strapx2 [expr {max([lindex $cbox 2], [lindex [dict get $n s] 2], [lindex [dict get $n b] 2])}]
     rect m1 $strapx1 [lindex $cbox 1] $strapx2 [lindex $cbox 3]
     lassign [dict get $c b] bx1 by1 bx2 by2
     lassign [dict get $c s] sx1 sy1 sx2 sy2
@@ -160,6 +203,29 @@ proc haa::head {name casc sw} {
     rect m2 [expr {$vx - 0.16}] $floor [expr {$vx + 0.16}] [expr {$vy + 0.16}]
     dict set ports vcasc [list [expr {$vx - 0.16}] $floor [expr {$vx + 0.16}] [expr {$floor + 0.4}]]
     dict set ports a [list $bx1 $sy1 $sx2 $sy2]
+
+    # The caller reaches node a through a via in the middle of its bar, and
+    # the via's pad stands 0.01 um proud of the bar. A source finger or the
+    # tap just beside the pad would leave a notch (met1.2), so the gap is
+    # filled up to the via's centre.
+    lassign [centre [dict get $ports a]] ax ay
+    set finger [expr {[dict get $rule contact] + 2 * [dict get $rule m1over]}]
+    set pitch [expr {($sx2 - $sx1 - $finger) / $fingers}]
+    set strips [list [list $bx1 $bx2]]
+    for {set k 0} {$k <= $fingers} {incr k 2} {
+        set x1 [expr {$sx1 + $k * $pitch}]
+        lappend strips [list $x1 [expr {$x1 + $finger}]]
+    }
+    foreach strip $strips {
+        lassign $strip x1 x2
+        set right [expr {$x1 - ($ax + 0.16)}]
+        set left [expr {($ax - 0.16) - $x2}]
+        if {$right > 1e-6 && $right < [dict get $rule m1space]} {
+            rect m1 $ax [expr {$ay - 0.16}] $x1 [expr {$ay + 0.16}]
+        } elseif {$left > 1e-6 && $left < [dict get $rule m1space]} {
+            rect m1 $x2 [expr {$ay - 0.16}] $ax [expr {$ay + 0.16}]
+        }
+    }
     set right [expr {max([lindex [dict get $n bbox] 2], $vx + 0.16)}]
     dict set ports bbox [list [expr {$bx1 - 0.3}] $floor $right $ceiling]
     foreach port {a vcasc d db outp outn} layer {m1 m2 m1 m1 m1 m1} {
@@ -177,7 +243,7 @@ proc haa::head {name casc sw} {
 proc haa::column {unit count rails} {
     variable pins
     set q $pins($unit)
-    set pitch [expr {[lindex [dict get $q d] 3] - [lindex [dict get $q s] 1] + 0.4}]
+    set pitch [expr {[lindex [dict get $q d] 3] - [lindex [dict get $q bbox] 1] + 0.4}]
     set right [lindex [dict get $q g] 2]
     set boxes {}
     foreach offset $rails {

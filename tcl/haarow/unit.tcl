@@ -162,6 +162,7 @@ proc haa::fingers {kind w l nf dummy} {
     }
     set qy2 [expr {-$barspace}]
     set qy1 [expr {$qy2 - $polypad}]
+    set pads {}
     foreach g $dummies {
         set x1 [lindex $gatex $g]
         set xm [expr {$x1 + $l / 2.0}]
@@ -170,6 +171,7 @@ proc haa::fingers {kind w l nf dummy} {
         rect poly $x1 [expr {-$endcap}] [expr {$x1 + $l}] 0
         rect poly $x1 $qy2 [expr {$x1 + $l}] [expr {-$endcap}]
         rect poly $px1 $qy1 $px2 $qy2
+        lappend pads [list $px1 $px2]
         set cx1 [snapped [expr {$xm - $contact / 2.0}]]
         rect pc $cx1 [expr {$qy1 + $polyenclose}] [expr {$cx1 + $contact}] [expr {$qy2 - $polyenclose}]
         set left [lindex $columns $g]
@@ -177,6 +179,14 @@ proc haa::fingers {kind w l nf dummy} {
         rect li $left $qy1 $right $qy2
         rect li $left $qy1 [expr {$left + $contact}] $cy1
         rect li [expr {$right - $contact}] $qy1 $right $cy1
+    }
+    # pads of neighbouring short dummies sit closer than the poly spacing
+    # (poly.2), so they are joined
+    set pads [lsort -real -index 0 $pads]
+    foreach a [lrange $pads 0 end-1] b [lrange $pads 1 end] {
+        if {[lindex $b 0] > [lindex $a 1] && [lindex $b 0] - [lindex $a 1] < 0.21} {
+            rect poly [lindex $a 1] $qy1 [lindex $b 0] $qy2
+        }
     }
 
     # body tap strip on the left
@@ -210,11 +220,16 @@ proc haa::fingers {kind w l nf dummy} {
     if {$well ne ""} {
         # a narrow device still needs the well's minimum width of 0.84 um
         set grow [snapped [expr {max($wellenclose, (0.84 - $w) / 2.0 + 0.005)}]]
-        rect $well [expr {$tx1 - $wellenclose}] [expr {-$grow}] [expr {$wellx2 + $wellenclose}] [expr {$w + $grow}]
+        set wellbox [list [expr {$tx1 - $wellenclose}] [expr {-$grow}] [expr {$wellx2 + $wellenclose}] [expr {$w + $grow}]]
+        rect $well {*}$wellbox
     }
     set left [expr {$tx1 - ($well eq "" ? 0 : $wellenclose)}]
     set right [expr {max([lindex $gpin 2], $wellx2 + ($well eq "" ? 0 : $wellenclose))}]
-    return [dict create s $sbar d $dbar g $gpin b $bpin bbox [list $left $ty1 $right [lindex $dbar 3]]]
+    set ports [dict create s $sbar d $dbar g $gpin b $bpin bbox [list $left $ty1 $right [lindex $dbar 3]]]
+    if {$well ne ""} {
+        dict set ports well $wellbox
+    }
+    return $ports
 }
 
 # The pnp is a fixed device: the kit models a few emitter sizes, each a device
