@@ -2,6 +2,8 @@ namespace eval haa {
     # channel tracks: m2 verticals beside each site column, m3 horizontals
     variable vpitch 0.6
     variable hpitch 0.8
+    # largest array that haa::array draws: cells and dummy rings
+    variable largestarray {n 64 dummies 3}
 }
 
 # Sites of an array of N cells with DUMMIES rings of dummy quarters, as a list
@@ -116,6 +118,25 @@ proc haa::sequence {side dummies {pitchx 1.0} {pitchy 1.0}} {
     return $order
 }
 
+proc haa::padbox {x y half} {
+    return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}
+
+# Pads of one net on a line, closer than the layer's spacing, leave a notch
+# between their overhangs, so the gap is filled.
+proc haa::closegaps {layer pads space} {
+    foreach a $pads {
+        lassign $a - ay1 ax2 ay2
+        foreach b $pads {
+            lassign $b bx1 by1 - by2
+            set gap [expr {$bx1 - $ax2}]
+            if {$gap > 1e-6 && $gap < $space - 1e-6} {
+                rect $layer $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}]
+            }
+        }
+    }
+}
+
 proc haa::writeplacement {name generator sites n pitch} {
     variable netdir
     set path [file join $netdir $name.placement]
@@ -141,6 +162,7 @@ proc haa::array {args} {
     variable pins
     variable vpitch
     variable hpitch
+    variable largestarray
     set command haa::array
     set o [options $command {cell "" n 16 place quadquad dummies 1 name array} $args]
     set cell [dict get $o cell]
@@ -154,7 +176,13 @@ proc haa::array {args} {
     }
     set n [dict get $o n]
     set side [side $command $n]
-    set dummies [dict get $o dummies]
+    if {$n > [dict get $largestarray n]} {
+        error "$command: -n $n is over the largest [dict get $largestarray n]"
+    }
+    set dummies [count $command -dummies [dict get $o dummies] 1]
+    if {$dummies > [dict get $largestarray dummies]} {
+        error "$command: -dummies $dummies is over the largest [dict get $largestarray dummies]"
+    }
     set name [dict get $o name]
 
     # site pitch from the quarter and a channel of tracks on its right
@@ -294,15 +322,18 @@ proc haa::array {args} {
         set head [lindex $heads [expr {$number - 1}]]
         lassign [centre [dict get $head a]] jx jy
         set xs [list $jx]
+        set pads [list [padbox $jx $y 0.2]]
         dict for {key span} $spans {
             if {[lindex [split $key ,] 1] ne "a$number"} continue
             lassign $span tx low high
             rect m2 [expr {$tx - 0.16}] [expr {$low - 0.16}] [expr {$tx + 0.16}] $y
             via2 $tx $y
             lappend xs $tx
+            lappend pads [padbox $tx $y 0.25]
         }
         rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - 0.15}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + 0.15}]
+        closegaps m3 $pads 0.3
         via3 $jx $y
         rect m4 [expr {$jx - 0.2}] $y [expr {$jx + 0.2}] $jy
         via3 $jx $jy
@@ -323,8 +354,22 @@ proc haa::array {args} {
     set tx [snapped [expr {$column * $pitchx - $ux1 + $channel + [dict get $slot $column,vcasc] * $vpitch}]]
     set feed [expr {$arline - $hpitch}]
     rect m2 [expr {$tx - 0.16}] [expr {$feed - 0.225}] [expr {$tx + 0.16}] $vcascy
-    via2 $tx $vcascy
-    lappend xs $tx
+
+    # a feed closer than 0.8 um to a head's via would leave notches in both
+    # metals, so it lands on that via instead of one of its own
+    set near ""
+    foreach vx $xs {
+        if {abs($vx - $tx) > 1e-6 && abs($vx - $tx) < 0.8} {
+            set near $vx
+        }
+    }
+    if {$near eq ""} {
+        via2 $tx $vcascy
+        lappend xs $tx
+    } else {
+        rect m2 [expr {min($tx, $near) - 0.225}] [expr {$vcascy - 0.225}] \
+            [expr {max($tx, $near) + 0.225}] [expr {$vcascy + 0.225}]
+    }
     rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$vcascy - 0.15}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$vcascy + 0.15}]
 
