@@ -91,9 +91,9 @@ signed off by signoff/sizes.toml.
      - 1 to 8 fingers, 0 to 2 dummies at each end
    * -
      - row
-     - the row of fingers at most 28 um long, so that every diffusion lies
-       within 15 um of a tap (LU.2, LU.3): (nf + 2 dummy) l + 0.33 (nf + 2
-       dummy - 1) + 0.62 um
+     - the row of fingers at most 28.79 um long, (nf + 2 dummy) l + 0.33
+       (nf + 2 dummy - 1) + 0.62 um, so that its middle lies within the
+       14.915 um that Magic's LU.2 and LU.3 reach out of the tap at each end
    * - ``haa::unit`` (pnp_05v5)
      - ``-w``, ``-l``
      - one of the kit's emitters, 0.68 or 3.4 um square
@@ -119,6 +119,9 @@ signed off by signoff/sizes.toml.
    * -
      - ``-dummies``
      - 1 to 3 rings
+   * -
+     - head row
+     - at most 1000 um long: n (head width + 1.3 um) - 1.3 um
    * - ``haa::ring``
      - ``-width``
      - 0.41 um (licon.7) to 5 um, on the 5 nm grid

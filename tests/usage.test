@@ -25,10 +25,10 @@ test usage-negative-value-kept {a negative number after an option is still its v
 } -match glob -result {*-length -5*}
 
 foreach {key value expected} {
-    w 10.005 {*-w 10.005 is over the largest accepted 10 um*}
-    l 10.005 {*-l 10.005 is over the largest accepted 10 um*}
-    nf 9 {*-nf 9 is over the largest accepted 8*}
-    dummy 3 {*-dummy 3 is over the largest accepted 2*}
+    w 10.005 {*-w 10.005 is over the largest 10 um*}
+    l 10.005 {*-l 10.005 is over the largest 10 um*}
+    nf 9 {*-nf 9 is over the largest 8*}
+    dummy 3 {*-dummy 3 is over the largest 2*}
 } {
     test usage-unit-$key-over "haa::unit -$key just over its largest is refused" -body {
         set given {w 1 l 1}
@@ -89,7 +89,11 @@ test usage-array-netlist {haa::array writes the array's netlist with a port for 
 
 test usage-array-bounds {an array of more than 64 cells is refused} -body {
     refused {haa::array -cell net_cell -n 81 -name bad_array}
-} -match glob -result {*-n 81*}
+} -match glob -result {*-n 81 is over the largest 64*}
+
+test usage-unit-row {a row of fingers past the reach of its two taps is refused} -body {
+    refused {haa::unit pfet_01v8 -w 1 -l 2.05 -nf 8 -dummy 2 -name bad_row}
+} -match glob -result {*-l 2.05 with -nf 8 and -dummy 2 draws a diffusion 28.85 um long, over the largest 28.79 um*}
 
 # loading and drawing as the README shows, from a folder of its own
 test usage-loading-writes-nothing-here {loading and drawing write nothing into the current folder} -body {
@@ -148,3 +152,10 @@ puts \"example m3: \[llength \[lindex \[what -list\] 0\]\]\""]
     list [regexp -inline -line {^dac16 taps: .*$} $output] [regexp -inline -line {^example taps: .*$} $output] \
         [regexp -inline -line {^example m3: .*$} $output] [glob -nocomplain -directory $here -tails *]
 } -result {{{dac16 taps: 0}} {{example taps: 1}} {{example m3: 1}} {}}
+
+test usage-array-head-row {25 heads of a wide switch pair make a row over 1 mm and are refused} -body {
+    haa::parts {
+        haa::cell -src {w 1 l 1} -casc {w 10 l 0.5} -sw {w 10 l 2 nf 8} -name wide_heads
+    }
+    refused {haa::array -cell wide_heads -n 25 -name bad_row}
+} -match glob -result {*the row of 25 heads of wide_heads is * um long, over the largest 1000 um*}

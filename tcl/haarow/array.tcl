@@ -217,6 +217,14 @@ proc haa::array {args} {
     }
     dict set slot [expr {$count - 1}],vcasc 1
 
+    # The signoff of an array grows faster than its size once the head row
+    # passes 1 mm (over 3 minutes for one of 4 mm), so longer rows are refused.
+    lassign [dict get $pins(${cell}_head) bbox] hx1 - hx2 -
+    set headrow [expr {$n * ($hx2 - $hx1 + 1.3) - 1.3}]
+    if {$headrow > 1000.0} {
+        error "$command: the row of $n heads of $cell is [format %.1f $headrow] um long, over the largest 1000 um"
+    }
+
     fresh $name
 
     # sites, their drains and gates on m1 to the channel, dummies tied to vdd

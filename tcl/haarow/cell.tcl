@@ -96,15 +96,9 @@ proc haa::unitargs {device} {
     return [list -w [dict get $device w] -l [dict get $device l] -nf [dict get $device nf] -dummy [dict get $device dummy]]
 }
 
-namespace eval haa {
-    # largest accepted device of a current cell: um, fingers, dummies a side
-    variable largest {w 10 l 10 nf 8 dummy 2}
-}
-
 # Size checks ahead of any drawing, so a bad cell draws nothing.
 proc haa::checksize {command option device values} {
     variable largest
-    variable rule
     set model [kitdevice $command $device]
     foreach key {w l} {
         set value [number $command "$option $key" [dict get $values $key]]
@@ -112,9 +106,7 @@ proc haa::checksize {command option device values} {
         if {$value < $least - 1e-9} {
             error "$command: $option $key $value is under the kit's minimum $least for $device"
         }
-        if {$value > [dict get $largest $key] + 1e-9} {
-            error "$command: $option $key $value is over the largest [dict get $largest $key] um"
-        }
+        atmost $command "$option $key" $value [dict get $largest $key] um
         if {abs([snapped $value] - $value) > 1e-9} {
             error "$command: $option $key $value is off the 5 nm grid"
         }
@@ -122,24 +114,9 @@ proc haa::checksize {command option device values} {
     count $command "$option nf" [dict get $values nf]
     count $command "$option dummy" [dict get $values dummy] 0
     foreach key {nf dummy} {
-        if {[dict get $values $key] > [dict get $largest $key]} {
-            error "$command: $option $key [dict get $values $key] is over the largest [dict get $largest $key]"
-        }
+        atmost $command "$option $key" [dict get $values $key] [dict get $largest $key]
     }
-
-    # Magic's LU.3 check reaches 14.915 um out of a tap contact, and a long
-    # unit has a tap strip at each end, so the middle of its diffusion must
-    # lie within that reach of both.
-    dict with rule {}
-    set gates [expr {[dict get $values nf] + 2 * [dict get $values dummy]}]
-    set length [expr {2 * ($diffend + $contact + $togate) + $gates * [dict get $values l] \
-        + ($gates - 1) * (2 * $togate + $contact)}]
-    set longest [expr {2 * (14.915 - $tapspace - ($tapwidth - $contact) / 2.0)}]
-    if {$length > $longest + 1e-9} {
-        error "$command: $option l [dict get $values l] with nf [dict get $values nf] and dummy [dict get $values dummy]\
-            draws a diffusion [trim $length] um long, over the largest [trim $longest] um\
-            that keeps it within 15 um of a tap (LU.3)"
-    }
+    rowcheck $command $option [dict get $values l] [dict get $values nf] [dict get $values dummy]
 }
 
 # Cascode with the switch pair stacked on top, each in its own well. The

@@ -65,7 +65,7 @@ proc haa::count {command name value {least 1}} {
 # follows the number.
 proc haa::atmost {command name value high {unit ""}} {
     if {$value > $high + 1e-9} {
-        error "$command: $name $value is over the largest accepted [trim $high][expr {$unit eq "" ? "" : " $unit"}]"
+        error "$command: $name $value is over the largest [trim $high][expr {$unit eq "" ? "" : " $unit"}]"
     }
     return $value
 }

@@ -78,18 +78,19 @@ proc haa::unit {device args} {
     return $ports
 }
 
-# The fingers' diffusion has a tap strip at its left end, and a second at its
-# right end once it is longer than 12 um, so it is kept within 28 um: no part
-# then lies 15 um or more from a tap (LU.2, LU.3). OPTION prefixes the names
-# of the sizes in the message, as "-src " for a device dict.
+# A long row of fingers has a tap strip at each end, and Magic's full rules
+# reach 14.915 um out of a tap contact (LU.2, LU.3), so the middle of the
+# diffusion must lie within that reach of both. OPTION names the device dict,
+# as "-src", or is empty for haa::unit's own options.
 proc haa::rowcheck {command option l nf dummy} {
     variable rule
     dict with rule {}
     set gates [expr {$nf + 2 * $dummy}]
-    set row [expr {2 * ($diffend + $contact + $togate) + $gates * $l + ($gates - 1) * (2 * $togate + $contact)}]
-    if {$row > 28.0 + 1e-9} {
-        set names [expr {$option eq "" ? "-nf $nf, -dummy $dummy and -l $l" : "$option nf $nf, dummy $dummy and l $l"}]
-        error "$command: $names make a row of [trim $row] um of fingers; at most 28 um is accepted, so that no part lies 15 um or more from a tap (LU.2, LU.3)"
+    set length [expr {2 * ($diffend + $contact + $togate) + $gates * $l + ($gates - 1) * (2 * $togate + $contact)}]
+    set longest [expr {2 * (14.915 - $tapspace - ($tapwidth - $contact) / 2.0)}]
+    if {$length > $longest + 1e-9} {
+        set sizes [expr {$option eq "" ? "-l $l with -nf $nf and -dummy $dummy" : "$option l $l with nf $nf and dummy $dummy"}]
+        error "$command: $sizes draws a diffusion [trim $length] um long, over the largest [trim $longest] um that keeps it within 15 um of a tap (LU.3)"
     }
 }
 
