@@ -105,7 +105,7 @@ stops with a message; the chip machines of this project have Magic 8.3.629.
 ```
 lappend auto_path /path/to/haarow/tcl
 package require haarow
-haa::outdir /tmp/haarow-example
+haa::outdir [file join $env(HOME) haarow-cells]
 haa::unit pfet_01v8 -w 2 -l 0.15 -nf 2 -dummy 1 -name unit_pfet
 haa::unit pnp_05v5 -name unit_pnp
 haa::mim -c 1p -name mim1p
