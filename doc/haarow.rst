@@ -83,6 +83,10 @@ signed off by signoff/sizes.toml.
    * - Command
      - Option
      - Accepted
+   * - every primitive
+     - ``-name``
+     - letters, digits, ``_`` and ``-``, starting with a letter or ``_``
+       (Magic hands a name with a dot to Tcl's own ``load``)
    * - ``haa::unit`` (pfet_01v8, nfet_01v8)
      - ``-w``, ``-l``
      - the kit's minimum (0.42, 0.15 um) to 10 um, on the 5 nm grid

@@ -159,3 +159,7 @@ test usage-array-head-row {25 heads of a wide switch pair make a row over 1 mm a
     }
     refused {haa::array -cell wide_heads -n 25 -name bad_row}
 } -match glob -result {*the row of 25 heads of wide_heads is * um long, over the largest 1000 um*}
+
+test usage-cell-name {a cell name with a dot is refused with a message that names it} -body {
+    refused {haa::unit nfet_01v8 -w 1 -l 0.5 -name long_0.35}
+} -match glob -result {*cell name "long_0.35" is not a name of letters, digits, _ and -*}

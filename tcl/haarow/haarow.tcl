@@ -370,6 +370,10 @@ proc haa::save {name} {
 # Start cell NAME empty. A copy saved by an earlier run is removed first,
 # because load would read it back and the new drawing would land on top.
 proc haa::fresh {name} {
+    # Magic hands a name with a dot to Tcl's own load, as a library file
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_-]*$} $name]} {
+        error "haa: cell name \"$name\" is not a name of letters, digits, _ and -"
+    }
     if {$name in [cellname list allcells]} {
         load $name -silent
         select top cell
