@@ -3,15 +3,18 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 CONFIG = signoff/dac16.toml
 SIZES = signoff/sizes.toml
+TIA = signoff/tia.toml
 CELLS = unit_pfet unit_nfet ucell ubias unit_pfet_min unit_nfet_min ucell_narrow ring_ntap ring_ptap route_pair mim1p res6k25 unit_pnp dac16 dac16_linear
+TIACELLS = ota isink
 CORNER ?= tt
 N ?= 40
 
-.PHONY: dac16 layout extracted lef views sizes test unit-tests ring-check sim gradient-study snr-study mc mc-long picture help kit clean
+.PHONY: dac16 tia layout extracted lef views sizes test unit-tests ring-check sim gradient-study snr-study mc mc-long picture help kit clean
 
 help:
 	@echo "make dac16           GDS, schematic netlists, extracted SPICE and LEF of every cell, under build/"
-	@echo "make test            unit tests, the ring check, then signoff run $(CONFIG) and $(SIZES)"
+	@echo "make tia             GDS, schematic netlists, extracted SPICE and LEF of ota and isink, under build/"
+	@echo "make test            unit tests, the ring check, then signoff run $(CONFIG), $(SIZES) and $(TIA)"
 	@echo "make sizes           every cell of layout/sizes.list, under build/sizes/"
 	@echo "make ring-check      the rings and the quarter placement of dac16 against tests/cases and cells/"
 	@echo "make sim CORNER=ss   every bench at one corner on the extracted netlists"
@@ -23,6 +26,9 @@ help:
 	@echo "make picture         draw doc/dac16.png from the GDS"
 
 dac16: layout extracted lef
+
+tia: $(TIACELLS:%=build/gds/%.gds) $(TIACELLS:%=build/lef/%.lef)
+	signoff extract $(TIA) $(TIACELLS)
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
@@ -64,9 +70,9 @@ build/sizes/drawn: layout/sizes.list layout/sizelist.tcl layout/buscell.tcl $(SI
 	$(MAGIC) layout/sizelist.tcl > build/log/sizes.log 2>&1 || { tail -5 build/log/sizes.log; exit 1; }
 	@touch $@
 
-# both sign-offs run, so that one failing does not hide the other
-test: unit-tests ring-check sizes
-	signoff run $(CONFIG); first=$$?; signoff run $(SIZES); test $$first -eq 0 -a $$? -eq 0
+# every sign-off runs, so that one failing does not hide another
+test: unit-tests ring-check sizes tia
+	status=0; for config in $(CONFIG) $(SIZES) $(TIA); do signoff run $$config || status=1; done; exit $$status
 
 unit-tests: build/gds/dac16.gds | kit
 	$(MAGIC) tests/all.tcl
