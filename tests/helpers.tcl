@@ -35,12 +35,13 @@ proc write_text {path text} {
 }
 
 # Run a deck in its own folder and return the name = value lines it printed
-# as a dict, along with its whole output under "output".
-proc spice {name deck} {
+# as a dict, along with its whole output under "output". INIT adds lines to
+# its .spiceinit.
+proc spice {name deck {init ""}} {
     set dir [file join [tcltest::temporaryDirectory] benches $name]
     file delete -force $dir
     file mkdir $dir
-    write_text [file join $dir .spiceinit] "set num_threads=1\n"
+    write_text [file join $dir .spiceinit] "set num_threads=1\n$init"
     write_text [file join $dir deck.sp] $deck
 
     set saved [array get ::env SPICE_USERINIT_DIR]
