@@ -130,9 +130,10 @@ foreach row {1 0} y [list $toprow $bottomrow] {
         dict set quarter $row $column [put ota_input $x $y $orient]
     }
 }
-set topdrain [hi [dict get $quarter 1 0 d]]
-set t1 [expr {$topdrain + 0.46}]
-set levels [list $t1 [expr {$t1 + 0.8}] [expr {$t1 + 1.6}] [expr {$t1 + 2.4}]]
+set levels {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend levels [expr {[hi [dict get $quarter 1 0 d]] + 0.46 + 0.8 * $k}]
+}
 lassign $levels t1 t2 t3 t4
 
 # drains and gates to tracks above and below; x and y go up the centre
@@ -310,7 +311,6 @@ haa::via2 $bx $by
 hline m3 $bx $outx $by 0.5
 
 # ports
-set right [expr {$outx + 0.5}]
 haa::pin vdd m1 {*}$vddrail 1
 haa::pin vss m1 $railx1 0 $railx2 [lindex $rail 3] 2
 foreach {port index} {inp 3 inn 4} {
