@@ -16,57 +16,23 @@ haa::parts {
     }
     set ccsize [haa::mim -c 1p -name ota_cc]
     set rzsize [haa::res -type res_xhigh_po -r 3k -name ota_rz]
+
+    # input quarters, top row first; side n has its gate on inn and drain on x
+    set quarters {
+        {n p}
+        {p n}
+    }
+    set size [lassign [dict get $devices input] device]
+    haa::pair $device {*}[haa::unitargs $size] -place $quarters -name ota_pair
 }
 
-# input quarters, top row first; n has its gate on inn and drain on x
-set quarters {
-    {n p}
-    {p n}
-}
 
 haa::fresh ota
 
-# Place CELL with its origin at (X, Y), also turned by 180 degrees, which
-# haa::place does not do, and return its pin boxes in this frame.
-proc put {cell x y {orient ""}} {
-    if {$orient ne "180"} {
-        return [haa::place $cell $x $y $orient]
-    }
-    box values 0i 0i 0i 0i
-    getcell $cell 180 child 0i 0i parent [haa::internal $x]i [haa::internal $y]i
-    set placed {}
-    dict for {name b} $haa::pins($cell) {
-        lassign $b x1 y1 x2 y2
-        dict set placed $name [list [expr {$x - $x2}] [expr {$y - $y2}] [expr {$x - $x1}] [expr {$y - $y1}]]
-    }
-    return $placed
-}
-
-proc vline {layer x y1 y2 {width 0.32}} {
-    set half [expr {$width / 2.0}]
-    haa::rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-proc hline {layer x1 x2 y {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    haa::rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-# A via1 on a 0.3 um m1 bar. The m1 pad keeps to the bar's height, because
-# a pad standing proud of it beside a finger leaves a notch (met1.2).
-proc barvia {x bar} {
-    lassign $bar - y1 - y2
-    set y [haa::snapped [expr {($y1 + $y2) / 2.0}]]
-    haa::rect m1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
-    haa::rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    haa::rect m2c [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    return $y
-}
-
 # m1 bar at X, a met2 strap to LEVEL and a via2 there
 proc drop {x bar level} {
-    set y [barvia $x $bar]
-    vline m2 $x $y $level
+    set y [haa::barvia $x $bar]
+    haa::vertical m2 $x $y $level
     haa::via2 $x $level
 }
 
@@ -74,7 +40,7 @@ proc drop {x bar level} {
 proc gatedrop {pad level} {
     lassign [haa::centre $pad] x y
     haa::via1 $x $y
-    vline m2 $x $y $level
+    haa::vertical m2 $x $y $level
     haa::via2 $x $level
 }
 
@@ -89,7 +55,7 @@ set sinkx 1.0
 set sinkpitch 16.0
 set sinks {}
 for {set i 0} {$i < 4} {incr i} {
-    lappend sinks [put ota_sink [expr {$sinkx + $i * $sinkpitch}] $sinkbase]
+    lappend sinks [haa::place ota_sink [expr {$sinkx + $i * $sinkpitch}] $sinkbase]
 }
 set railx1 [expr {[lindex [dict get [lindex $sinks 0] b] 0]}]
 set railx2 [expr {[lindex [dict get [lindex $sinks end] b] 2]}]
@@ -109,94 +75,20 @@ foreach unit $sinks {
     gatedrop [dict get $unit g] $ibiaslow
 }
 
-# input quarters: rows face each other with their sources, columns with
-# their gates, so every quarter sees the same wiring mirrored
-set q $haa::pins(ota_input)
-set gap 2.4
-set pairx0 2.5
-set centre [expr {$pairx0 + [lindex [dict get $q g] 2] + $gap / 2.0}]
-set pairx1 [expr {2 * $centre - $pairx0}]
-set levels {}
-for {set k 0} {$k < 4} {incr k} {
-    lappend levels [expr {$ibiaslow + 1.55 + 0.8 * $k}]
-}
-lassign [lreverse $levels] b1 b2 b3 b4
-set bottomrow [expr {$b1 + 0.6 + [hi [dict get $q d]]}]
-set toprow [expr {$bottomrow + 2 * (-[lo [dict get $q b]])}]
-set quarter {}
-foreach row {1 0} y [list $toprow $bottomrow] {
-    foreach column {0 1} x [list $pairx0 $pairx1] {
-        set orient [lindex {{v 180} {"" h}} $row $column]
-        dict set quarter $row $column [put ota_input $x $y $orient]
-    }
-}
-set levels {}
-for {set k 0} {$k < 4} {incr k} {
-    lappend levels [expr {[hi [dict get $quarter 1 0 d]] + 0.46 + 0.8 * $k}]
-}
-lassign $levels t1 t2 t3 t4
-
-# drains and gates to tracks above and below; x and y go up the centre
-set xline [expr {$centre - 0.45}]
-set yline [expr {$centre + 0.45}]
-set tracks {
-    1 {x t1 y t2 inn t3 inp t4}
-    0 {x b2 y b1 inn b4 inp b3}
-}
-set sidex [dict create inn [expr {$pairx0 - 1.5}] inp [expr {$pairx1 + 1.5}]]
-foreach row {1 0} {
-    foreach column {0 1} {
-        set side [lindex $quarters [expr {1 - $row}] $column]
-        set drain [expr {$side eq "n" ? "x" : "y"}]
-        set gate [expr {$side eq "n" ? "inn" : "inp"}]
-        set unit [dict get $quarter $row $column]
-        set level [set [dict get $tracks $row $drain]]
-        set dx [mid [dict get $unit d]]
-        drop $dx [dict get $unit d] $level
-        hline m3 $dx [set ${drain}line] $level
-        haa::via2 [set ${drain}line] $level
-        set level [set [dict get $tracks $row $gate]]
-        gatedrop [dict get $unit g] $level
-        hline m3 [lindex [haa::centre [dict get $unit g]] 0] [dict get $sidex $gate] $level
-    }
-}
-foreach gate {inn inp} {
-    set x [dict get $sidex $gate]
-    set ends [lmap row {0 1} {set [dict get $tracks $row $gate]}]
-    vline m2 $x {*}$ends 0.4
-    foreach level $ends {
-        haa::via2 $x $level
-    }
-}
-
-# bodies: one vss strip between the rows
-set middle [expr {($toprow + $bottomrow) / 2.0}]
-set left [lindex [dict get $quarter 0 0 b] 0]
-set right [lindex [dict get $quarter 0 1 b] 2]
-haa::rect m1 $left [expr {$middle - 0.3}] $right [expr {$middle + 0.3}]
-
-# tail: a met2 plate over each column's source bars, joined on met3
-foreach column {0 1} {
-    set top [dict get $quarter 1 $column s]
-    set bottom [dict get $quarter 0 $column s]
-    set x1 [lindex $top 0]
-    set x2 [lindex $top 2]
-    haa::rect m2 $x1 [expr {[lo $bottom] - 0.01}] $x2 [expr {[hi $top] + 0.01}]
-    for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.3} {set x [expr {$x + 0.8}]} {
-        barvia [haa::snapped $x] $top
-        barvia [haa::snapped $x] $bottom
-    }
-    set via($column) [expr {$column == 0 ? $x2 - 0.4 : $x1 + 0.4}]
-    haa::via2 $via($column) $middle
-}
-hline m3 $via(0) $via(1) $middle
+# input pair on its tracks above the sinks' tracks
+set pair [haa::place ota_pair 0.8 [expr {$ibiaslow + 1.3}]]
+set xline [lindex [haa::centre [dict get $pair dn]] 0]
+set yline [lindex [haa::centre [dict get $pair dp]] 0]
+set centre [expr {($xline + $yline) / 2.0}]
+set pairtop [hi [dict get $pair bbox]]
+set plate [dict get $pair s]
 
 # bias diode and tail beside the pair, on a vss strip of their own
 set biasy [expr {$ibiaslow + 2.0}]
-set biasx [expr {$pairx1 + 3.5}]
-set tailunit [put ota_tail $biasx $biasy]
+set biasx [expr {[lindex [dict get $pair bbox] 2] + 2.0}]
+set tailunit [haa::place ota_tail $biasx $biasy]
 set diodex [expr {[lindex [dict get $tailunit g] 2] + 0.35 - [lindex [dict get $haa::pins(ota_diode) b] 0]}]
-set diode [put ota_diode $diodex $biasy]
+set diode [haa::place ota_diode $diodex $biasy]
 haa::rect m1 [lindex [dict get $tailunit b] 0] [lo [dict get $tailunit b]] [lindex [dict get $diode s] 2] [hi [dict get $tailunit s]]
 lassign [dict get $diode d] dx1 dy1 dx2 dy2
 lassign [dict get $diode g] gx1 gy1 gx2 gy2
@@ -204,16 +96,15 @@ haa::rect m1 $dx2 $dy1 $gx2 $dy2
 haa::rect m1 $gx1 $gy1 $gx2 $dy2
 drop [mid [dict get $diode d]] [dict get $diode d] $ibiaslow
 gatedrop [dict get $tailunit g] $ibiaslow
-hline m3 [lindex [haa::centre [dict get [lindex $sinks 0] g]] 0] [lindex [haa::centre [dict get [lindex $sinks end] g]] 0] $ibiaslow
+haa::horizontal m3 [lindex [haa::centre [dict get [lindex $sinks 0] g]] 0] [lindex [haa::centre [dict get [lindex $sinks end] g]] 0] $ibiaslow
 
 # tail down from the right plate to the tail transistor's drain
 set taillevel [expr {[hi [dict get $tailunit d]] + 0.6}]
-set tx [haa::snapped [expr {[lindex [dict get $quarter 1 1 s] 2] - 1.0}]]
-haa::via2 $tx $middle
-vline m2 $tx $middle $taillevel
+set tx [haa::snapped [expr {[lindex $plate 2] - 1.0}]]
+haa::vertical m2 $tx [lindex [haa::centre $plate] 1] $taillevel
 haa::via2 $tx $taillevel
 set tdx [expr {[lindex [dict get $tailunit d] 0] + 1.0}]
-hline m3 $tx $tdx $taillevel
+haa::horizontal m3 $tx $tdx $taillevel
 drop $tdx [dict get $tailunit d] $taillevel
 
 # vss straps down to the rail
@@ -221,42 +112,43 @@ set railbar [list 0 [expr {[lindex $rail 3] - 0.6}] 0 [lindex $rail 3]]
 proc strap {x y} {
     global railbar
     haa::via1 $x $y
-    vline m2 $x $y [barvia $x $railbar]
+    haa::vertical m2 $x $y [haa::barvia $x $railbar]
 }
-set pairbody [dict get $quarter 0 0 b]
+set pairbody [dict get $pair b]
 strap [mid $pairbody] [expr {[lo $pairbody] + 0.5}]
 set biasbar [list 0 [lo [dict get $tailunit b]] 0 [expr {[lo [dict get $tailunit b]] + 0.3}]]
 strap [expr {$biasx + 6.0}] [haa::snapped [expr {[lo $biasbar] + 0.15}]]
 
 # miller capacitor over the bias, nulling resistor beside it
 set cc $haa::pins(ota_cc)
-set ccx [expr {[dict get $sidex inp] + 0.85 - [lindex [dict get $cc bbox] 0]}]
+set ccx [expr {[lindex [dict get $pair bbox] 2] + 0.45 - [lindex [dict get $cc bbox] 0]}]
 # metal3 of other nets keeps 1.34 um from the cap (capm.11)
 set ccy [expr {$taillevel + 1.6}]
-set cap [put ota_cc $ccx $ccy]
+set cap [haa::place ota_cc $ccx $ccy]
 set rz $haa::pins(ota_rz)
 set rzx [expr {[lindex [dict get $cap bbox] 2] + 0.5 - [lindex [dict get $rz bbox] 0]}]
 set rzy [expr {$ccy + 12.0}]
-set res [put ota_rz $rzx $rzy]
+set res [haa::place ota_rz $rzx $rzy]
 set ringbar [dict get $res vss]
 strap [expr {[lindex $ringbar 0] + 0.3}] [haa::snapped [expr {([lo $ringbar] + [hi $ringbar]) / 2.0}]]
 lassign [haa::centre [dict get $res a]] ax ay
 haa::via1 $ax $ay
 haa::via2 $ax $ay
-hline m3 [expr {[lindex [dict get $cap bbox] 2] - 0.5}] $ax $ay 0.5
+haa::horizontal m3 [expr {[lindex [dict get $cap bbox] 2] - 0.5}] $ax $ay 0.5
 
 # pmos row, vdd rail on top
-set ylevel [expr {max($t4 + 0.8, $ccy + [dict get $ccsize side] + 1.6)}]
+set ylevel [expr {max($pairtop + 0.4, $ccy + [dict get $ccsize side] + 1.6)}]
 set outhigh [expr {$ylevel + 1.2}]
 set pmosy [expr {$outhigh + 0.8 + [hi [dict get $haa::pins(ota_output) d]]}]
 set loadg [lindex [dict get $haa::pins(ota_load) g] 2]
+set gap [dict get $haa::pairrule gap]
 set loadx [expr {$centre - $gap / 2.0 - $loadg}]
 set loady [expr {$centre + $gap / 2.0 + $loadg}]
-set lx [put ota_load $loadx $pmosy v]
-set ly [put ota_load $loady $pmosy 180]
+set lx [haa::place ota_load $loadx $pmosy v]
+set ly [haa::place ota_load $loady $pmosy 180]
 set outputs {}
 for {set i 0} {$i < 3} {incr i} {
-    lappend outputs [put ota_output [expr {$loady + 2.02 + $i * 8.7}] $pmosy v]
+    lappend outputs [haa::place ota_output [expr {$loady + 2.02 + $i * 8.7}] $pmosy v]
 }
 set wells [list [dict get $lx well] [dict get $ly well] {*}[lmap unit $outputs {dict get $unit well}]]
 set wx1 [tcl::mathfunc::min {*}[lmap b $wells {lindex $b 0}]]
@@ -277,10 +169,10 @@ haa::rect m1 [lindex $lxg 0] [lo $bar] [lindex $lxg 2] [hi $lxg]
 set bar [dict get $ly d]
 haa::rect m1 [expr {$yline - 0.16}] [lo $bar] [lindex $bar 0] [hi $bar]
 foreach x [list $xline $yline] {
-    set y [barvia $x [list 0 [lo $bar] 0 [hi $bar]]]
+    set y [haa::barvia $x [list 0 [lo $bar] 0 [hi $bar]]]
 }
-vline m2 $xline $b2 $y 0.4
-vline m2 $yline $b1 $y 0.4
+haa::vertical m2 $xline [lo [dict get $pair dn]] $y 0.4
+haa::vertical m2 $yline [lo [dict get $pair dp]] $y 0.4
 haa::via2 $yline $ylevel
 
 # output stage: gates on y, drains on the out track
@@ -292,7 +184,7 @@ foreach unit $outputs {
     }
 }
 set ytrack [list $yline [lindex [haa::centre [dict get [lindex $outputs end] g]] 0]]
-hline m3 {*}$ytrack $ylevel
+haa::horizontal m3 {*}$ytrack $ylevel
 
 # capacitor's top plate up to the y track
 set top [dict get $cap top]
@@ -302,20 +194,21 @@ haa::via3 [mid $top] $ylevel
 # out: a wide met3 line on the right from the sinks to the pmos row
 set lastgate [lindex [haa::centre [dict get [lindex $sinks end] g]] 0]
 set outx [expr {max($ax + 1.1, $lastgate + 1.1)}]
-hline m3 [expr {[lindex [dict get [lindex $sinks 0] d] 0] + 0.64}] $outx $outlow 1.0
-hline m3 [expr {[lindex [dict get [lindex $outputs 0] d] 0] + 0.8}] $outx $outhigh 1.0
-vline m3 $outx $outlow $outhigh 1.0
+haa::horizontal m3 [expr {[lindex [dict get [lindex $sinks 0] d] 0] + 0.64}] $outx $outlow 1.0
+haa::horizontal m3 [expr {[lindex [dict get [lindex $outputs 0] d] 0] + 0.8}] $outx $outhigh 1.0
+haa::vertical m3 $outx $outlow $outhigh 1.0
 lassign [haa::centre [dict get $res b]] bx by
 haa::via1 $bx $by
 haa::via2 $bx $by
-hline m3 $bx $outx $by 0.5
+haa::horizontal m3 $bx $outx $by 0.5
 
 # ports
 haa::pin vdd m1 {*}$vddrail 1
 haa::pin vss m1 $railx1 0 $railx2 [lindex $rail 3] 2
-foreach {port index} {inp 3 inn 4} {
-    set x [dict get $sidex $port]
-    haa::pin $port m2 [expr {$x - 0.2}] [expr {$b1 - 0.2}] [expr {$x + 0.2}] [expr {$b1 + 0.2}] $index
+foreach {port line index} {inp gp 3 inn gn 4} {
+    lassign [dict get $pair $line] x1 y1 x2
+    haa::rect m2 $x1 $y1 $x2 [expr {$y1 + 0.4}]
+    haa::pin $port m2 $x1 $y1 $x2 [expr {$y1 + 0.4}] $index
 }
 haa::pin out m3 [expr {$outx - 0.5}] [expr {$outlow + 1.0}] [expr {$outx + 0.5}] [expr {$outlow + 2.0}] 5
 set ibx [lindex [haa::centre [dict get [lindex $sinks 0] g]] 0]

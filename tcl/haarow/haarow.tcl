@@ -388,8 +388,9 @@ proc haa::fresh {name} {
     select top cell
 }
 
-# Place CELL with its origin at (X, Y), flipped top to bottom with "v" or
-# left to right with "h", and return its pin boxes in the parent's frame.
+# Place CELL with its origin at (X, Y), flipped top to bottom with "v", left
+# to right with "h" or both with "180", and return its pin boxes in the
+# parent's frame.
 proc haa::place {cell x y {orient ""}} {
     variable pins
     box values 0i 0i 0i 0i
@@ -405,7 +406,8 @@ proc haa::place {cell x y {orient ""}} {
             "" { set b [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]] }
             v  { set b [list [expr {$x + $x1}] [expr {$y - $y2}] [expr {$x + $x2}] [expr {$y - $y1}]] }
             h  { set b [list [expr {$x - $x2}] [expr {$y + $y1}] [expr {$x - $x1}] [expr {$y + $y2}]] }
-            default { error "haa::place: orientation \"$orient\" is not \"\", v or h" }
+            180 { set b [list [expr {$x - $x2}] [expr {$y - $y2}] [expr {$x - $x1}] [expr {$y - $y1}]] }
+            default { error "haa::place: orientation \"$orient\" is not \"\", v, h or 180" }
         }
         dict set placed $name $b
     }
@@ -523,6 +525,7 @@ proc haa::savecell {cell gdsdir} {
 source [file join $haa::dir unit.tcl]
 source [file join $haa::dir mim.tcl]
 source [file join $haa::dir res.tcl]
+source [file join $haa::dir pair.tcl]
 source [file join $haa::dir cell.tcl]
 source [file join $haa::dir array.tcl]
 source [file join $haa::dir bias.tcl]
