@@ -51,6 +51,9 @@ Commands
    * - ``haa::res -r -w -type -name``
      - a straight res_xhigh_po resistor of one of the kit's widths in a ptap
        guard ring
+   * - ``haa::pair DEVICE -w -l -nf -dummy -place -name``
+     - an nfet_01v8 differential pair as four quarters in a common centroid
+       of two rows, with its drain, gate, source and body wiring
    * - ``haa::cell -src -casc -sw -name``
      - the unit cell: four source quarters, and a head of cascode and
        switch pair
@@ -69,6 +72,32 @@ Commands
 ``haa::ring`` and ``haa::route`` without ``-name`` paint into the edit cell.
 To draw them apart from the last primitive's cell, load a new cell first
 (``load example``).
+
+``haa::pair`` places its quarters by ``-place``, a table of the sides n and
+p with the top row first. The rows face each other with their sources and
+the columns with their gates, so that every quarter is wired as the mirror
+image of its neighbours and each side has one drain track nearer its
+quarters and one farther away. Its ports are on the edges of the cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Drawn as
+   * - dn, dp
+     - m2
+     - drain lines either side of the centre, ending at the top edge
+   * - gn, gp
+     - m2
+     - gate lines outside the left (gn) and right (gp) quarters
+   * - s
+     - m2
+     - source plate of the right column, joined to the left one on m3
+   * - b
+     - m1
+     - body bars of the left column, joined to the right ones by a strip
+       between the rows
 
 Accepted ranges
 ---------------
@@ -111,6 +140,16 @@ signed off by signoff/sizes.toml.
    * -
      - ``-r``
      - a body of 0.51 um to 200 um; at 1.41 um, 802.1 ohm to 295.5 kohm
+   * - ``haa::pair`` (nfet_01v8)
+     - ``-w``, ``-l``, ``-dummy``, row
+     - as ``haa::unit``
+   * -
+     - ``-nf``
+     - 2, 4, 6 or 8 fingers in each quarter, so that a quarter ends in a
+       source at both sides, where its dummies are tied
+   * -
+     - ``-place``
+     - ``{{n p} {p n}}`` (the default) or ``{{p n} {n p}}``
    * - ``haa::cell``, ``haa::bias``
      - each device's ``w``, ``l``, ``nf``, ``dummy``
      - as ``haa::unit``

@@ -393,6 +393,9 @@ proc haa::fresh {name} {
 # parent's frame.
 proc haa::place {cell x y {orient ""}} {
     variable pins
+    if {$orient ni {"" v h 180}} {
+        error "haa::place: orientation \"$orient\" is not \"\", v, h or 180"
+    }
     box values 0i 0i 0i 0i
     if {$orient eq ""} {
         getcell $cell child 0i 0i parent [internal $x]i [internal $y]i
@@ -407,7 +410,6 @@ proc haa::place {cell x y {orient ""}} {
             v  { set b [list [expr {$x + $x1}] [expr {$y - $y2}] [expr {$x + $x2}] [expr {$y - $y1}]] }
             h  { set b [list [expr {$x - $x2}] [expr {$y + $y1}] [expr {$x - $x1}] [expr {$y + $y2}]] }
             180 { set b [list [expr {$x - $x2}] [expr {$y - $y2}] [expr {$x - $x1}] [expr {$y - $y1}]] }
-            default { error "haa::place: orientation \"$orient\" is not \"\", v, h or 180" }
         }
         dict set placed $name $b
     }

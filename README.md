@@ -95,6 +95,7 @@ stops with a message; the chip machines of this project have Magic 8.3.629.
 | `haa::unit DEVICE -w -l -nf -dummy` | one pfet_01v8 or nfet_01v8 with dummy fingers and its own body tap, or one pnp_05v5 of a kit emitter size in its base and collector rings |
 | `haa::mim -c -type` | a cap_mim_m3_1 capacitor as a column of square units on one bottom plate |
 | `haa::res -r -w -type` | a straight res_xhigh_po resistor of one of the kit's widths in a ptap guard ring |
+| `haa::pair DEVICE -w -l -nf -dummy -place` | an nfet_01v8 differential pair as four quarters in a common centroid, wired |
 | `haa::cell -src -casc -sw` | the unit cell: four source quarters, and a head of cascode and switch pair |
 | `haa::bias -casc -weak -copy -mirror -fingers` | the bias without its replica quarters: replica cascode ending on iref, and the vcasc branch of a PMOS copy on iref, an NMOS diode and sink, and the vcasc diode |
 | `haa::array -cell -n -place quadquad\|linear -dummies` | the quarter grid with its dummy ring and replica sites, the row of heads and their wiring, and the placement table |
