@@ -26,7 +26,6 @@ haa::parts {
     haa::pair $device {*}[haa::unitargs $size] -place $quarters -name ota_pair
 }
 
-
 haa::fresh ota
 
 # m1 bar at X, a met2 strap to LEVEL and a via2 there
