@@ -4,7 +4,8 @@ namespace eval haa {
     }
     # pair rules (um): the gap between the gate pads of the two columns, the
     # pitch of the tracks above and below, the space from a drain bar to the
-    # first track and the offset of the drain lines from the centre
+    # first track, the offset of the drain lines from the centre and of the
+    # gate lines from the quarters
     variable pairrule {gap 2.4 pitch 0.8 clear 0.6 line 0.45 side 1.5}
 }
 
@@ -24,8 +25,6 @@ proc haa::pair {device args} {
         if {[dict get $o $key] eq ""} {
             error "$command: option \"-$key\" is required"
         }
-    }
-    foreach key {w l} {
         number $command -$key [dict get $o $key]
     }
     set w [dict get $o w]
@@ -74,7 +73,10 @@ proc haa::pair {device args} {
         lappend levels [expr {$bottomtrack + $pitch * $k}]
     }
     lassign [lreverse $levels] b1 b2 b3 b4
-    set reach [expr {max(1.78, -[lindex [dict get $q b] 1])}]
+    # rows stand as far apart as the body bars under two long quarters, so
+    # that the vss strip between them clears the source bars at every size
+    variable rule
+    set reach [expr {[dict get $rule barspace] + [dict get $rule polypad] + 2 * ([dict get $rule m1space] + [dict get $rule m1bar])}]
     set bottomrow [expr {$b1 + $clear + [lindex [dict get $q d] 3]}]
     set toprow [expr {$bottomrow + 2 * $reach}]
     set quarter {}
