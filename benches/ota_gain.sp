@@ -19,7 +19,6 @@ Eerror error 0 out level 100
 Rslow error slow 1g
 Cslow slow 0 1
 Eservo inn ref slow 0 1
-.nodeset v(out)={level}
 
 .control
 alterparam level = 0.35
