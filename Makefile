@@ -120,3 +120,14 @@ mc-long: dac16 build/venv/bin/python
 
 clean:
 	rm -rf build
+
+# operating points can be probed only on the schematic, so the headroom
+# bench of isink has a configuration of its own under build/, apart from
+# signoff run
+.PHONY: sink-headroom
+sink-headroom:
+	@mkdir -p build
+	printf '%s\n' 'include = "signoff/tia.limits.toml"' '[library]' 'cells = ["isink"]' \
+		'layout = "build/gds/{cell}.gds"' 'schematic = "cells/{cell}.spice"' \
+		'[[bench]]' 'name = "sink_headroom"' 'deck = "benches/sink_headroom.sp"' > build/isink_headroom.toml
+	signoff sim build/isink_headroom.toml sink_headroom --schematic --corner tt,ss,ff --at temp=-40,27,85

@@ -2,7 +2,7 @@ isink headroom, schematic only
 
 Vss vss 0 0
 Vdd vdd 0 {vdd}
-Iref vdd iref 10u
+Iref vdd iref dc 10u ac 1u
 Xsink out iref vss isink
 Vout out 0 0.9
 
@@ -34,6 +34,13 @@ echo "vb_v = $&v(xsink.vb)"
 echo "iref_v = $&v(iref)"
 echo "gm_over_i = $&gm_over_i"
 echo "i_sink_ua = $&i_sink"
+
+* corner of the gate filter, loaded by the output gates
+ac dec 100 1k 100meg
+let filter = mag(v(xsink.vf) / v(xsink.vb))
+meas ac f_filter when filter = 0.70711 fall = 1
+let f_filter_khz = f_filter / 1e3
+echo "f_filter_khz = $&f_filter_khz"
 .endc
 
 .end

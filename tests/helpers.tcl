@@ -97,7 +97,7 @@ proc swapped {bench lines} {
     set deck {}
     set placed 0
     foreach line [split $text \n] {
-        if {[regexp {^(Xbias|Xcell|Xdac|Iref|Bref)2? } $line]} {
+        if {[regexp {^(Xbias|Xcell|Xdac|Xsink|Iref|Bref)2? } $line]} {
             if {!$placed} {
                 lappend deck {*}$lines
                 set placed 1

@@ -1,0 +1,131 @@
+namespace import ::tcltest::*
+
+# the locked bounds of a row of the tia specification, as {min max}
+proc sinklimits {row} {
+    set in [open [file join $::root signoff tia.limits.toml]]
+    set text [read $in]
+    close $in
+    foreach block [lrange [split [string map {{[[spec]]} \x01} $text] \x01] 1 end] {
+        if {![regexp -line {^name = "([^"]+)"} $block -> name] || $name ne $row} {
+            continue
+        }
+        set bounds {}
+        foreach key {min max} {
+            lappend bounds [expr {[regexp -line "^$key = (\\S+)" $block -> value] ? $value : ""}]
+        }
+        return $bounds
+    }
+    error "no row $row in signoff/tia.limits.toml"
+}
+
+proc judged {found key row} {
+    if {![dict exists $found $key]} {
+        return "no $key"
+    }
+    set value [dict get $found $key]
+    lassign [sinklimits $row] least most
+    if {![string is double -strict $value] || ($least ne "" && $value < $least) || ($most ne "" && $value > $most)} {
+        return fails
+    }
+    return meets
+}
+
+# An ideal current beside a resistance to a second 0.9 V source: the bench
+# reads the current, and the resistance alone at 1 kHz.
+proc norton {microamps megohms} {
+    list "Inorton out 0 ${microamps}u" "Rnorton out mid ${megohms}meg" {Vmid mid 0 0.9}
+}
+
+# stand-ins
+
+foreach {current resistance} {80 20 80 6} {
+    test sink-norton-$current-$resistance "$current uA beside $resistance MOhm reads back both" -body {
+        set found [spice sink-norton-$current-$resistance [swapped sink [norton $current $resistance]]]
+        list [within $found i_sink_ua $current 0.001] [within $found rout_mohm $resistance 0.01]
+    } -result {ok ok}
+}
+
+foreach {current resistance verdict} {
+    77.9 20 {fails meets}
+    82.1 20 {fails meets}
+    80 4.9 {meets fails}
+    78.1 5.1 {meets meets}
+} {
+    test sink-limits-$current-$resistance "$current uA and $resistance MOhm against the locked rows" -body {
+        set found [spice sink-limits-$current-$resistance [swapped sink [norton $current $resistance]]]
+        list [judged $found i_sink_ua sink_current] [judged $found rout_mohm sink_rout]
+    } -result $verdict
+}
+
+test sink-wrong-sense {a stand-in that sources 80 uA fails the current row and has no impedance} -body {
+    set found [spice sink-wrong-sense [swapped sink {{Inorton 0 out 80u} {Rnorton out mid 20meg} {Vmid mid 0 0.9}}]]
+    list [judged $found i_sink_ua sink_current] [dict exists $found rout_mohm]
+} -result {fails 0}
+
+test sink-no-cell {an open output fails the current row and has no impedance} -body {
+    set found [spice sink-no-cell [swapped sink {}]]
+    list [judged $found i_sink_ua sink_current] [dict exists $found rout_mohm]
+} -result {fails 0}
+
+test sink-floating {a cell whose output is joined to nothing gives no passing figure} -body {
+    set found [spice sink-floating [swapped sink {
+        {Iref vdd iref 10u}
+        {Xsink out iref vss isink}
+        {.subckt isink out iref vss}
+        {Rload iref vss 10k}
+        {.ends isink}}]]
+    list [judged $found i_sink_ua sink_current] [dict exists $found rout_mohm]
+} -result {fails 0}
+
+test sink-undefined {an undefined cell gives no figure} -body {
+    set found [spice sink-undefined [swapped sink {{Iref vdd iref 10u} {Xsink out iref vss isink}}]]
+    list [dict exists $found i_sink_ua] [dict exists $found rout_mohm]
+} -result {0 0}
+
+# hand checks on the schematic at tt, 27 C
+
+# The bench with the schematic netlist and the operating point of one finger
+# of each device printed after its own figures.
+proc sinkschematic {} {
+    if {[info exists ::sinkfound]} {
+        return $::sinkfound
+    }
+    set probes {}
+    foreach {name device} {mr xmr_1 mo xmo_1 mco xmco_1} {
+        foreach parameter {id gm gmbs gds} {
+            lappend probes "let ${name}_$parameter = @m.xsink.$device.msky130_fd_pr__nfet_01v8\[$parameter\]" \
+                "echo \"${name}_$parameter = \$&${name}_$parameter\""
+        }
+    }
+    set library [file join $::PDK_ROOT sky130A libs.tech combined sky130.lib.spice]
+    set deck [list "isink on the schematic" ".lib $library tt" \
+        ".include [file join $::root cells isink.spice]" {.param vdd=1.8}]
+    set in [open [file join $::root benches sink.sp]]
+    set lines [lrange [split [read $in] \n] 1 end]
+    close $in
+    foreach line $lines {
+        if {$line eq ".endc"} {
+            lappend deck {*}$probes
+        }
+        lappend deck $line
+    }
+    set ::sinkfound [spice sink-schematic [join $deck \n]]
+    return $::sinkfound
+}
+
+test sink-hand-ratio {the sink carries eight times the reference finger's current} -body {
+    set found [sinkschematic]
+    within $found i_sink_ua [expr {8 * [dict get $found mr_id] * 1e6}] 0.005
+} -result ok
+
+# Eight cascode fingers on eight mirror fingers: gm and gmbs add, and each
+# output conductance is eight times a finger's, so
+# rout = ro_c + ro_m + (gm_c + gmbs_c) ro_c ro_m with ro = 1 / (8 gds).
+test sink-hand-rout {rout against gm ro squared of the output cascode and mirror} -body {
+    set found [sinkschematic]
+    dict with found {}
+    set rc [expr {1.0 / (8 * $mco_gds)}]
+    set rm [expr {1.0 / (8 * $mo_gds)}]
+    set hand [expr {($rc + $rm + 8 * ($mco_gm + $mco_gmbs) * $rc * $rm) * 1e-6}]
+    within $found rout_mohm $hand 0.1
+} -result ok
