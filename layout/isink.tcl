@@ -19,14 +19,16 @@ haa::parts {
 
 haa::fresh isink
 
-# mirror rows: output, reference, output, with the cascodes above
+# mirror rows: output, reference, output, with the cascodes above; the
+# reference finger sits under the middle of the output fingers
 set x0 1.0
+set shift [haa::snapped [expr {[lindex [haa::centre [dict get $haa::pins(isink_out) s]] 0] - [lindex [haa::centre [dict get $haa::pins(isink_ref) s]] 0]}]]
 set rows {}
 foreach part {isink_out isink_ref isink_out} y {2.5 8.5 14.5} {
-    set p [haa::place $part $x0 $y]
-    lassign [dict get $p b] bx1 by1 bx2 by2
+    set x [expr {$part eq "isink_ref" ? $x0 + $shift : $x0}]
+    set p [haa::place $part $x $y]
     lassign [dict get $p s] sx1 sy1 sx2 sy2
-    haa::rect m1 $bx1 $sy1 $sx2 $sy2
+    haa::rect m1 [expr {$x0 - 0.72}] $sy1 $sx2 $sy2
     lappend rows $p
 }
 lassign $rows low ref high
@@ -54,7 +56,7 @@ foreach y [list $ylow [lindex [haa::centre [dict get $high d]] 1] $ytop] {
 haa::rect m2 [expr {$xo - 0.16}] $ylow [expr {$xo + 0.16}] $ytop
 
 # xr: reference drain to the reference cascode's source
-set xa [expr {$x0 + 7.5}]
+set xa [expr {$x0 + $shift + 7.5}]
 set xb [expr {$xc + 1.6}]
 set ya [lindex [haa::centre [dict get $ref d]] 1]
 set yb [lindex [haa::centre [dict get $cref s]] 1]
@@ -69,8 +71,8 @@ haa::rect m2 [expr {$xb - 0.16}] $turn [expr {$xb + 0.16}] $yb
 lassign [dict get $ref g] gx1 gy1 gx2 gy2
 set yvb [lindex [haa::centre [dict get $ref g]] 1]
 set xvb [expr {$x0 + 29.5}]
-haa::rect m1 $gx1 $gy1 [expr {$xvb + 0.16}] $gy2
 set xd [expr {$xc + 2.7}]
+haa::rect m1 [expr {min($gx1, $xd - 0.16)}] $gy1 [expr {$xvb + 0.16}] $gy2
 set yd [lindex [haa::centre [dict get $cref d]] 1]
 haa::via1 $xd $yd
 haa::via1 $xd $yvb
