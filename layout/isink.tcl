@@ -19,8 +19,7 @@ haa::parts {
 
 haa::fresh isink
 
-# mirror rows: output, reference, output, with the cascodes above; the
-# reference finger sits under the middle of the output fingers
+# mirror rows, the reference finger centred between the two output rows
 set x0 1.0
 set shift [haa::snapped [expr {[lindex [haa::centre [dict get $haa::pins(isink_out) s]] 0] - [lindex [haa::centre [dict get $haa::pins(isink_ref) s]] 0]}]]
 set rows {}
@@ -32,21 +31,23 @@ foreach part {isink_out isink_ref isink_out} y {2.5 8.5 14.5} {
     lappend rows $p
 }
 lassign $rows low ref high
+
+# cascodes above the mirror
 set yc 20.5
 set cout [haa::place isink_cout $x0 $yc]
 set xc [haa::snapped [expr {[lindex [dict get $cout g] 2] + 0.6 + 0.81}]]
 set cref [haa::place isink_cref $xc $yc]
 
-# vss: body strips on the left, the reference cascode's body to the right tap
+# vss strip over the body taps, and the reference cascode's body
 set bottom -1.165
 set left [expr {$x0 - 0.8}]
 haa::rect m1 $left $bottom [lindex [dict get $low b] 2] [lindex [dict get $cout b] 3]
-lassign [dict get $cout b] bx1 by1 bx2 by2
-lassign [dict get $cref b] rx1 ry1 rx2 ry2
+set by1 [lindex [dict get $cout b] 1]
+lassign [dict get $cref b] rx1 - rx2 ry2
 haa::rect m1 [expr {[lindex [dict get $cout g] 2] - 0.85}] $by1 $rx2 [expr {$by1 + 0.3}]
 haa::rect m1 $rx1 $by1 $rx2 $ry2
 
-# xo: output drains to the output cascode's source
+# xo, output drains to cascode sources
 set xo [expr {$x0 + 6.0}]
 set ylow [lindex [haa::centre [dict get $low d]] 1]
 set ytop [lindex [haa::centre [dict get $cout s]] 1]
@@ -55,7 +56,8 @@ foreach y [list $ylow [lindex [haa::centre [dict get $high d]] 1] $ytop] {
 }
 haa::rect m2 [expr {$xo - 0.16}] $ylow [expr {$xo + 0.16}] $ytop
 
-# xr: reference drain to the reference cascode's source
+# xr, reference drain to its cascode's source; the via keeps clear of the
+# drain column's met1 (m1.2)
 set xa [expr {$x0 + $shift + 7.5}]
 set xb [expr {$xc + 1.6}]
 set ya [lindex [haa::centre [dict get $ref d]] 1]
@@ -67,8 +69,8 @@ haa::rect m2 [expr {$xa - 0.16}] $ya [expr {$xa + 0.16}] $turn
 haa::rect m2 [expr {$xa - 0.16}] [expr {$turn - 0.16}] [expr {$xb + 0.16}] [expr {$turn + 0.16}]
 haa::rect m2 [expr {$xb - 0.16}] $turn [expr {$xb + 0.16}] $yb
 
-# vb: reference cascode drain, reference gate, and on to the resistors
-lassign [dict get $ref g] gx1 gy1 gx2 gy2
+# vb, reference cascode drain to the reference gate and the resistors
+lassign [dict get $ref g] gx1 gy1 - gy2
 set yvb [lindex [haa::centre [dict get $ref g]] 1]
 set xvb [expr {$x0 + 29.5}]
 set xd [expr {$xc + 2.7}]
@@ -90,7 +92,6 @@ set xr3 [haa::snapped [expr {[lindex [dict get $rf1 bbox] 2] + 0.4 - [lindex [di
 set rf2 [haa::place isink_rf $xr3 $yr]
 
 # vss bus under the devices, joining the rings
-set right [lindex [dict get $rf2 bbox] 2]
 haa::rect m1 $left $bottom [lindex [dict get $rf2 vss] 2] [expr {$bottom + 0.48}]
 
 # vb on m2 along the bus to the lower ends of rb and the first filter half
@@ -108,7 +109,7 @@ haa::via1 $xrf1 $ymid
 haa::via1 $xrf2 $ymid
 haa::rect m2 [expr {$xrf1 - 0.16}] [expr {$ymid - 0.16}] [expr {$xrf2 + 0.16}] [expr {$ymid + 0.16}]
 
-# vf: a rail on the output gates, fed on m3 from the filter and the capacitor
+# vf rail on the output gates, fed on m3 from the filter and the capacitor
 set xvf [lindex [haa::centre [dict get $low g]] 0]
 set ygate1 [lindex [haa::centre [dict get $low g]] 1]
 set ygate2 [lindex [haa::centre [dict get $high g]] 1]
@@ -119,11 +120,12 @@ haa::via2 $xvf $bus
 haa::via1 $xrf2 $bus
 haa::via2 $xrf2 $bus
 
-# capacitor over the devices, bottom plate on vss at the left
+# capacitor over the devices, bottom plate on vss at the left; the plate
+# stays 1.2 um clear of the vf bus on m3 (capm.2b)
 set xm [expr {$left + 1.1}]
 set ym [expr {$bus + 1.7}]
 set c [haa::place isink_cf $xm $ym]
-lassign [dict get $c top] tx1 ty1 tx2 ty2
+lassign [dict get $c top] tx1 ty1 tx2 -
 set xtop [lindex [haa::centre [dict get $c top]] 0]
 haa::rect m4 $tx1 [expr {$bus - 0.2}] $tx2 $ty1
 haa::via3 $xtop $bus
@@ -134,7 +136,7 @@ foreach y [list $ylow [expr {$yc + 3.0}] [expr {$yc + 7.0}]] {
     haa::via2 $xv $y
 }
 
-# iref: cascode gates to the upper end of rb
+# iref, cascode gates to the upper end of rb
 set yiref [expr {[lindex [dict get $cref d] 3] + 0.9}]
 set xrbb [lindex [haa::centre [dict get $rb b]] 0]
 set yrbb [lindex [haa::centre [dict get $rb b]] 1]

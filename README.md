@@ -10,7 +10,8 @@ doc/ucell.rst, the gradient INL of the array in doc/study_gradient.rst, the
 behavioural sigma-delta loop fed with the array's currents in
 doc/study_snr.rst, the corners outside the specification in
 doc/study_crossings.rst, and the review of the design with the runs behind
-it in doc/design_review.rst.
+it in doc/design_review.rst. The 80 uA sink of the current-to-voltage
+stage, `isink`, is described in doc/isink.rst.
 
 ## Set-up
 
@@ -37,6 +38,8 @@ Other targets: `make sim CORNER=ss` runs every bench at one corner,
 every corner and temperature and rewrites the tables of the gradient study,
 `make snr-study` runs the snr bench at every corner and rewrites the table
 and spectrum of the SNR study,
+`make sink-headroom` runs the headroom bench of `isink` on its schematic at
+every corner and temperature, apart from `signoff run`,
 `make views` copies freshly written netlists and placement tables into cells/
 and the LEF of `dac16` into lef/ for a commit, `make picture` draws
 doc/dac16.png, and `make help` lists them all.
