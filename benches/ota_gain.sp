@@ -13,12 +13,17 @@ Vd inp ref dc 0 ac 1
 * A servo holds the output at the level through the inverting input. Its
 * pole is near 1e-10 Hz, so at 1 Hz the loop is open. A dc sweep of the
 * input is not used: with the kit's resistor ngspice can jump to a solution
-* with tens of volts inside the resistor's body.
+* with tens of volts inside the resistor's body, where its voltage
+* coefficient makes the body's resistance negative.
 Vlevel level 0 {level}
 Eerror error 0 out level 100
 Rslow error slow 1g
 Cslow slow 0 1
 Eservo inn ref slow 0 1
+
+* the op of each level starts from its output, so that it does not settle
+* on the far solution either
+.nodeset v(out)={level}
 
 .control
 alterparam level = 0.35

@@ -28,15 +28,17 @@ proc otarun {name bench lines} {
 # gain
 
 # An amplifier whose gain is LOW below 0.6 V at the output, MIDDLE up to
-# 1.2 V and HIGH above, with 0.9 V at zero input.
+# 1.2 V and HIGH above, with 0.9 V at zero input. Every stand-in loads
+# ibias, because the bench's 10 uA into an open node crashes ngspice once
+# the bench sets a nodeset.
 proc threeslopes {low middle high} {
     set x1 [expr {-0.3 / $middle}]
     set x2 [expr {0.3 / $middle}]
     set vd "(v(inp) - v(inn))"
     return [list \
         ".subckt standin vdd vss inp inn out ibias" \
-        "Bamp out vss V = 0.9 + $middle * max($x1, min($x2, $vd)) + $low * min($vd - ($x1), 0) + $high * max($vd - $x2, 0)" \
-        ".ends standin" \
+        "Bamp o vss V = 0.9 + $middle * max($x1, min($x2, $vd)) + $low * min($vd - ($x1), 0) + $high * max($vd - $x2, 0)" \
+        "Ro o out 1" "Rbias ibias vss 10k" ".ends standin" \
         "Xdut vdd 0 inp inn out ibias standin"]
 }
 
@@ -61,14 +63,14 @@ test ota-gain-past-limit {an amplifier of 59.9 dB reads 59.9 dB} -body {
 
 test ota-gain-inverted {an amplifier of the wrong sense gives no gain} -body {
     set lines [list ".subckt standin vdd vss inp inn out ibias" \
-        "Eamp out vss vol='0.9 - 3162.3 * (v(inp) - v(inn))'" ".ends standin" \
+        "Eamp o vss vol='0.9 - 3162.3 * (v(inp) - v(inn))'" "Ro o out 1" "Rbias ibias vss 10k" ".ends standin" \
         "Xdut vdd 0 inp inn out ibias standin"]
     dict exists [otarun gain-inverted ota_gain $lines] gain_db
 } -result 0
 
 test ota-gain-stuck {an output stuck at 0.2 V gives no gain} -body {
     set lines [list ".subckt standin vdd vss inp inn out ibias" \
-        "Vstuck out vss 0.2" ".ends standin" "Xdut vdd 0 inp inn out ibias standin"]
+        "Vstuck o vss 0.2" "Ro o out 1" "Rbias ibias vss 10k" ".ends standin" "Xdut vdd 0 inp inn out ibias standin"]
     dict exists [otarun gain-stuck ota_gain $lines] gain_db
 } -result 0
 
@@ -84,7 +86,7 @@ proc slewing {rise fall} {
     return [list \
         ".subckt standin vdd vss inp inn out ibias" \
         "Bslew vss n I = max(-${fall}u, min(${rise}u, 1m * (v(inp) - v(inn))))" \
-        "Cn n vss 1p" "Rn n vss 1g" "Eout out vss n vss 1" \
+        "Cn n vss 1p" "Rn n vss 1g" "Eout out vss n vss 1" "Rbias ibias vss 10k" \
         ".ends standin" \
         "Xdut vdd 0 ref inn out ibias standin"]
 }
@@ -102,7 +104,7 @@ test ota-slew-past-limit {a slew of 19.9 V/us on both edges reads 19.9} -body {
 
 test ota-slew-short-step {an output that steps by less than 0.5 V gives no slew rate} -body {
     set lines [list ".subckt standin vdd vss inp inn out ibias" \
-        "Eamp out vss vol='0.9 + 0.2 * (v(inp) - v(inn))'" ".ends standin" \
+        "Eamp out vss vol='0.9 + 0.2 * (v(inp) - v(inn))'" "Rbias ibias vss 10k" ".ends standin" \
         "Xdut vdd 0 ref inn out ibias standin"]
     dict exists [otarun slew-short ota_slew $lines] slew_v_us
 } -result 0
