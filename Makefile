@@ -22,7 +22,7 @@ help:
 	@echo "make snr-study       the snr bench at every corner, and the table and spectrum of doc/study_snr.rst"
 	@echo "make mc N=40         the Monte Carlo bench with N fixed-seed samples at every corner and temperature, and its report in build/mc"
 	@echo "make mc-long N=500   N samples at tt and three temperatures, outside CI, and the report doc/mc_long.rst with doc/mc_long.png"
-	@echo "make views           copy freshly written netlists and placement tables into cells/, and the LEF of dac16 into lef/"
+	@echo "make views           copy freshly written netlists (dac16, ota, isink) and placement tables into cells/, and the LEF of dac16 into lef/"
 	@echo "make picture         draw doc/dac16.png from the GDS"
 
 dac16: layout extracted lef
@@ -58,7 +58,7 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 picture: build/gds/dac16.gds
 	CELL=dac16 PDK=$(PDK) klayout -zz -r doc/picture.py
 
-views: layout build/lef/dac16.lef
+views: layout $(TIACELLS:%=build/gds/%.gds) build/lef/dac16.lef
 	cp build/cells/*.spice build/cells/*.placement cells/
 	cp build/lef/dac16.lef lef/
 
