@@ -9,7 +9,7 @@ TIACELLS = ota isink
 CORNER ?= tt
 N ?= 40
 
-.PHONY: dac16 tia layout extracted lef views sizes test unit-tests ring-check sim gradient-study snr-study mc mc-long picture help kit clean
+.PHONY: dac16 tia ota-headroom sink-headroom layout extracted lef views sizes test unit-tests ring-check sim gradient-study snr-study mc mc-long picture help kit clean
 
 help:
 	@echo "make dac16           GDS, schematic netlists, extracted SPICE and LEF of every cell, under build/"
@@ -24,6 +24,8 @@ help:
 	@echo "make mc-long N=500   N samples at tt and three temperatures, outside CI, and the report doc/mc_long.rst with doc/mc_long.png"
 	@echo "make views           copy freshly written netlists (dac16, ota, isink) and placement tables into cells/, and the LEF of dac16 into lef/"
 	@echo "make picture         draw doc/dac16.png from the GDS"
+	@echo "make ota-headroom    the headroom of ota on its schematic at every corner and temperature"
+	@echo "make sink-headroom   the headroom and filter corner of isink on its schematic at every corner and temperature"
 
 dac16: layout extracted lef
 
@@ -121,13 +123,10 @@ mc-long: dac16 build/venv/bin/python
 clean:
 	rm -rf build
 
-# operating points can be probed only on the schematic, so the headroom
-# bench of isink has a configuration of its own under build/, apart from
-# signoff run
-.PHONY: sink-headroom
+# operating points can be probed only on the schematic; signoff run leaves
+# these benches out, as no row reads them
+ota-headroom:
+	signoff sim $(TIA) ota_headroom --schematic --corner tt,ss,ff --at temp=-40,27,85
+
 sink-headroom:
-	@mkdir -p build
-	printf '%s\n' 'include = "signoff/tia.limits.toml"' '[library]' 'cells = ["isink"]' \
-		'layout = "build/gds/{cell}.gds"' 'schematic = "cells/{cell}.spice"' \
-		'[[bench]]' 'name = "sink_headroom"' 'deck = "benches/sink_headroom.sp"' > build/isink_headroom.toml
-	signoff sim build/isink_headroom.toml sink_headroom --schematic --corner tt,ss,ff --at temp=-40,27,85
+	signoff sim $(TIA) sink_headroom --schematic --corner tt,ss,ff --at temp=-40,27,85

@@ -145,7 +145,7 @@ Headroom
 
 One sink with its output held at 0.9 V and an ideal 10 uA reference, on the
 schematic netlist, from ``make sink-headroom`` run on 2026-12-23
-(``signoff sim build/isink_headroom.toml sink_headroom --schematic --corner
+(``signoff sim signoff/tia.toml sink_headroom --schematic --corner
 tt,ss,ff --at temp=-40,27,85``). The saturation voltages are the model's
 operating-point values, which can be probed only on the schematic. All
 voltages are in V.
@@ -246,10 +246,8 @@ is 12 % lower, and the mirror keeps about 0.06 V.
 Results
 -------
 
-Rows sink_current and sink_rout on the extracted netlist, from ``signoff sim
-signoff/isink_only.toml sink --corner tt,ss,ff --at temp=-40,27,85`` run on
-2026-12-23 (a configuration that lists only ``isink``, with the limits and
-the sink bench of signoff/tia.toml). The bench benches/sink.sp holds the
+Rows sink_current and sink_rout on the extracted netlist, from ``signoff run
+signoff/tia.toml`` run on 2026-12-23. The bench benches/sink.sp holds the
 output at 0.9 V, prints the current it draws from that source and the
 inverse of the current for 1 V of ac at 1 kHz.
 
@@ -299,8 +297,7 @@ inverse of the current for 1 V of ac at 1 kHz.
 
 The limits are 78 to 82 uA and at least 5 MOhm. The current stays within
 0.01 % of 80 uA, and the least output resistance is 12.75 MOhm (ff,
-85 C). ``signoff run signoff/isink_only.toml --only drc,lvs,pex,lef`` on the
-same day passes drc, lvs, pex and lef.
+85 C). The same run passes drc, lvs, pex and lef of ``isink``.
 
 Hand checks
 -----------
@@ -317,3 +314,11 @@ give ro_c = 94.9 kOhm and (gm_c + gmbs_c) ro_c = 148, and eight mirror
 fingers of gds 0.799 uS give ro_m = 156.5 kOhm. The sum is 23.46 MOhm
 against 23.49 MOhm from the ac analysis, which agree within 0.2 %. The test
 allows 10 %.
+
+Faults
+------
+
+signoff/tia.toml plants ``sink_ratio_halved`` (tests/faults), which draws
+the reference mirror with two fingers in place of one and writes the netlist
+to match, so that the sink carries 40 uA; ``signoff run`` requires it to
+fail sink_current.

@@ -123,6 +123,276 @@ under the PMOS row to the output gates and, through a via3, to the top
 plate of Cc, and ``out`` is a 1 um m3 line from the sinks up the right edge
 to the output drains. Metal3 of other nets keeps 1.34 um from Cc (capm.11).
 
-``signoff run signoff/tia.toml --only drc,lvs,pex,lef`` of 2026-12-23
-passes drc, lvs, pex and LEF for ``ota`` (``isink`` was not drawn yet), with
-a cell of 4351 um2 and 346 fF of wiring capacitance.
+The cell is 65.2 um x 66.6 um (4351 um2), with 346 fF of wiring
+capacitance. The units of ``haa::unit`` are one row each, and their boxes
+alone take about 3130 um2 with Cc. Two amplifiers therefore take 8700 um2 of
+the 15000 um2 that the area row allows for the whole of ``tia``, which
+leaves about 6300 um2 for two sinks (2042 um2 each), two Rf, two Cf of about
+3 pF and the guard rings. Drawing Cf and Cc over the transistors, as
+``isink`` draws its capacitor, is the way to fit ``tia``.
+
+Design
+------
+
+The limits that size the amplifier are the gain row (at least 60 dB at
+outputs of 0.35, 0.9 and 1.45 V, loaded by Rf to 0.9 V) and the slew row (at
+least 20 V/us in the inverting connection of gain -1). The stage itself
+asks for a loop that settles within a clock of 50 ns with Cf across Rf, and
+for an output that sinks or sources the 80 uA of Rf, the current into Cf on
+a three-code step and the 1 pF load, about 120 uA, at 0.4 and 1.4 V.
+
+The slew-rate relation of the reference paper (Modeling and simulation of a
+Sigma-Delta digital to analog converter using VHDL-AMS, section II.D, eq. 5)
+gives SR = Imax / C, with the tail current as Imax and Cc as C. The tail of
+40 uA (37.5 uA simulated at tt, 27 C) over Cc of 0.996 pF bounds the slew
+rate at 37.7 V/us, near twice the row, because the output edge also waits
+for node ``y`` and for the mirror's gate node ``x``. The same equation gives
+the gain-bandwidth product as gm / (2 pi Cc): 304 uS of the input pair over
+Cc gives 48.6 MHz, the loop bandwidth that the architecture's excursion
+estimate assumes.
+
+The slew error of section III.C (eq. 12) is e_max = fs / (2 (nl - 1) SR) /
+(nl - 1), with SR in full scales a second. Each output of ``tia`` spans
+160 uA x 5.5 kOhm = 0.88 V, so the least slew rate of the sign-off run,
+22.9 V/us, is 26.0 full scales a microsecond. With fs of 20 MHz and nl of 17
+levels, e_max is 1.5e-3 of full scale (0.024 LSB), and the rms error of
+eq. 11 is e_max / sqrt(3) = 0.87e-3. In the stage a step of three codes is
+165 mV, which the amplifier slews in 7 ns of the 50 ns clock.
+
+The damping of section III.B (eq. 9) is that of the stage without Cf, the
+circuit of the paper. With A0 = 3127 (tt, 27 C), tau = A0 / (2 pi GBW) =
+10.2 us, Rf = 5.5 kOhm, C_in = 0.31 pF (half the gate capacitance of one side
+of the pair, 0.62 pF), C_h = 0.5 pF for the summing node and the terms of
+C_sc and R_on left out (under 2 %), the natural frequency is 35 MHz and the
+damping factor 0.36. A stage with Rf alone would ring at every code step,
+which is why ``tia`` puts Cf across Rf; its value is chosen with ``tia``.
+
+The second stage is class A. Its sink of 32 fingers carries 320 uA at
+every corner, so that at an output of 0.4 V, while it sinks 120 uA for the
+load, the output devices still carry 200 uA and their gm holds the gain.
+The nulling resistor Rz of 3 kOhm lies above 1 / gm of the output stage
+(245 Ohm at tt, 27 C), so the zero of the Miller loop moves into the left
+half plane, near 58 MHz, where it adds phase at the loop's crossover.
+
+Headroom
+--------
+
+The input common mode is 0.9 V, so the pair is NMOS (a PMOS pair would need
+its source above vdd at ss, -40 C). The table holds the operating point at
+an output held at 0.4 V while it sinks 120 uA and at 1.4 V while it sources
+120 uA, on the schematic, from ``make ota-headroom`` run on 2026-12-23
+(``signoff sim signoff/tia.toml ota_headroom --schematic --corner tt,ss,ff
+--at temp=-40,27,85``). Voltages are in V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Vgs of the pair
+     - Tail Vds
+     - Tail Vdsat
+     - Tail margin
+     - y at 0.4 V out
+     - y at 1.4 V out
+     - y range
+     - Sink margin at 0.4 V
+     - Output margin at 1.4 V
+   * - ss
+     - -40
+     - 0.732
+     - 0.168
+     - 0.074
+     - 0.095
+     - 0.608
+     - 0.541
+     - 0.254 to 1.653
+     - 0.321
+     - 0.249
+   * - ss
+     - 85
+     - 0.678
+     - 0.222
+     - 0.107
+     - 0.115
+     - 0.823
+     - 0.736
+     - 0.352 to 1.611
+     - 0.287
+     - 0.214
+   * - tt
+     - 27
+     - 0.689
+     - 0.211
+     - 0.092
+     - 0.120
+     - 0.741
+     - 0.663
+     - 0.320 to 1.630
+     - 0.303
+     - 0.232
+   * - ff
+     - -40
+     - 0.707
+     - 0.193
+     - 0.073
+     - 0.121
+     - 0.644
+     - 0.577
+     - 0.279 to 1.654
+     - 0.323
+     - 0.253
+   * - ff
+     - 85
+     - 0.653
+     - 0.247
+     - 0.106
+     - 0.142
+     - 0.862
+     - 0.775
+     - 0.376 to 1.612
+     - 0.289
+     - 0.220
+
+The y range runs from the tail voltage plus the Vdsat of the pair to vdd
+less the Vdsat of the load; the first stage's output stays inside it with at
+least 0.29 V to spare on each side. The pair needs 0.732 V of Vgs at ss,
+-40 C and leaves the tail 0.168 V, 0.095 V above its Vdsat. That margin is
+about five thermal voltages at -40 C, where the tail works near weak
+inversion and its current depends on Vds only through its output
+conductance, so the NMOS pair fits
+with pfet_01v8 and nfet_01v8 and no other topology is needed. The margin
+grows with temperature. At 1.4 V the output devices source 498 uA (320 uA
+for the sink, 120 uA for the load and the rest through the sink's output
+conductance).
+
+Results
+-------
+
+Rows ota_gain and ota_slew on the extracted netlist, from ``signoff run
+signoff/tia.toml`` run on 2026-12-23. The bench benches/ota.tcl runs two
+decks, benches/ota_gain.sp and benches/ota_slew.sp, because the figures of
+both rows belong to one bench named ``ota``. The gain deck holds the output
+at each level with a servo through the inverting input whose loop is open
+at 1 Hz, where the gain is read; the slew deck steps the input of the
+inverting connection and reads each edge's 10 % to 90 % time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Gain at 0.35 V (dB)
+     - Gain at 0.9 V (dB)
+     - Gain at 1.45 V (dB)
+     - Rising edge (V/us)
+     - Falling edge (V/us)
+   * - tt
+     - -40
+     - 68.60
+     - 70.77
+     - 70.26
+     - 35.26
+     - 26.78
+   * - tt
+     - 27
+     - 67.44
+     - 69.86
+     - 69.40
+     - 34.60
+     - 26.38
+   * - tt
+     - 85
+     - 66.40
+     - 69.00
+     - 68.52
+     - 33.92
+     - 25.84
+   * - ss
+     - -40
+     - 69.65
+     - 71.65
+     - 70.92
+     - 31.30
+     - 23.85
+   * - ss
+     - 27
+     - 68.55
+     - 70.78
+     - 70.08
+     - 30.79
+     - 23.45
+   * - ss
+     - 85
+     - 67.55
+     - 69.94
+     - 69.19
+     - 30.19
+     - 22.92
+   * - ff
+     - -40
+     - 67.08
+     - 69.70
+     - 69.46
+     - 39.90
+     - 31.22
+   * - ff
+     - 27
+     - 65.82
+     - 68.76
+     - 68.60
+     - 39.02
+     - 30.57
+   * - ff
+     - 85
+     - 64.72
+     - 67.88
+     - 67.71
+     - 38.20
+     - 29.85
+
+The least gain is 64.7 dB (ff, 85 C, at 0.35 V, where the output sinks the
+most current from Rf), against 60 dB. The least slew rate is 22.9 V/us (ss,
+85 C), against 20 V/us. The falling edge is the slower at every point: the
+mirror load must then source the tail current into ``y``, and its gate node
+``x`` carries the gates of both loads. The offset of the schematic without
+mismatch is -0.42 to -0.72 mV.
+
+ngspice reads the kit's res_xhigh_po without its temperature coefficient
+(its body is a voltage-dependent resistor, and 5.5 kOhm reads 5495, 5499
+and 5489 Ohm at -40, 27 and 85 C at tt), so Rf of the gain bench does not
+fall when hot. With the model's coefficient of about -2.5e-3 /K, Rf at
+ff, 85 C is 4043 Ohm in place of 4669 Ohm. The gain deck with an ideal
+4043 Ohm in place of Rf, on the extracted netlist at ff, 85 C, gives
+63.2 dB at 0.35 V, still above 60 dB.
+
+Hand checks
+-----------
+
+tests/ota.test runs both benches on the schematic at tt, 27 C and reads the
+operating point of each group of fingers at an output of 0.9 V.
+
+The dc gain is the product of the two stages, gm of the pair's side p over
+the conductance at ``y`` (its gds and that of the load) and gm of the output
+stage over the conductance at ``out`` (its gds, the sink's and 1/Rf):
+304.1 uS / (1.414 + 0.218) uS = 186.4 and 4087 uS / (32.4 + 29.3 + 181.8) uS
+= 16.78, or 69.90 dB against 69.86 dB from the bench. The test allows 2 %
+of the figure in dB.
+
+The slew rate is bounded by the tail current over Cc, 37.53 uA / 0.996 pF =
+37.7 V/us, and the bench reads 29.8 V/us (0.79 of the bound). The test
+requires the bench between 0.6 and 1.0 of the bound, so that a factor of 2
+either way fails.
+
+tests/ota.test also runs both decks with behavioural amplifiers in place of
+``ota``: gains that differ at the three outputs in each order report the
+least, edges of 30 and 20 V/us in both orders report the slower, a gain of
+59.9 dB and a slew rate of 19.9 V/us read as such, and an inverted, stuck or
+undefined amplifier gives no figure.
+
+Faults
+------
+
+signoff/tia.toml plants ``ota_tail_halved`` (tests/faults), which draws the
+tail with four fingers in place of eight and writes the netlist to match, so
+that the slew rate halves; ``signoff run`` requires it to fail ota_slew.
