@@ -10,7 +10,10 @@ doc/ucell.rst, the gradient INL of the array in doc/study_gradient.rst, the
 behavioural sigma-delta loop fed with the array's currents in
 doc/study_snr.rst, the corners outside the specification in
 doc/study_crossings.rst, and the review of the design with the runs behind
-it in doc/design_review.rst. The 80 uA sink of the current-to-voltage
+it in doc/design_review.rst. The current-to-voltage stage `tia` that follows
+the array is built from the two-stage Miller amplifier `ota` (doc/ota.rst)
+and the 80 uA sink `isink` (doc/isink.rst), which are signed off alone by
+signoff/tia.toml; `tia` itself is not drawn yet. The 80 uA sink of the current-to-voltage
 stage, `isink`, is described in doc/isink.rst.
 
 ## Set-up
@@ -22,14 +25,15 @@ make test
 
 `make dac16` draws every cell with the package and writes its GDS, its
 schematic netlist, its extracted SPICE netlist and its LEF under build/.
+`make tia` does the same for `ota` and `isink`.
 A cell that holds nwell gets a hidden LEF abstract (one obstruction for each
 routing layer); a cell without nwell gets its full obstruction geometry, as
 Magic 8.3.629 reads an unset rectangle in `lef write -hide` on such a cell
 and can crash (haa::writelef gives the details).
 `make test` runs the unit tests in Magic, then the ring and placement check
 (`make ring-check`), draws the cells of the size list (`make sizes`), and
-then runs `signoff run signoff/dac16.toml` and `signoff run
-signoff/sizes.toml`. Only a last line of `SIGNOFF PASS` from `signoff` means
+then runs `signoff run` on signoff/dac16.toml, signoff/sizes.toml and
+signoff/tia.toml, each whatever the one before it gave. Only a last line of `SIGNOFF PASS` from `signoff` means
 signed off. `SIGNOFF OPEN` means that every failing item is on the list in
 signoff/pending, which CI prints.
 
@@ -38,8 +42,9 @@ Other targets: `make sim CORNER=ss` runs every bench at one corner,
 every corner and temperature and rewrites the tables of the gradient study,
 `make snr-study` runs the snr bench at every corner and rewrites the table
 and spectrum of the SNR study,
-`make sink-headroom` runs the headroom bench of `isink` on its schematic at
-every corner and temperature, apart from `signoff run`,
+`make ota-headroom` and `make sink-headroom` run the headroom benches of
+`ota` and `isink` on their schematics at every corner and temperature,
+apart from `signoff run`,
 `make views` copies freshly written netlists and placement tables into cells/
 and the LEF of `dac16` into lef/ for a commit, `make picture` draws
 doc/dac16.png, and `make help` lists them all.
@@ -85,8 +90,8 @@ stops with a message; the chip machines of this project have Magic 8.3.629.
 | tcl/haarow/ | the package, one file a primitive, the ring and placement check, and the placement-table reader, the INL and Monte Carlo arithmetic and the behavioural loop (loop/), which also load in plain tclsh |
 | layout/ | one script a cell, drawn with the package, and the size list sizes.list |
 | cells/ | schematic netlists and placement tables written by the primitives (generated, compared with each build) |
-| benches/ | ngspice decks run by signoff, and the inl and snr benches, Tcl commands that read the extracted netlist |
-| signoff/ | the sign-off configurations of dac16 and of the size list, the copied specification and the pending list |
+| benches/ | ngspice decks run by signoff, the inl and snr benches, Tcl commands that read the extracted netlist, and the ota bench, which runs the gain and slew decks |
+| signoff/ | the sign-off configurations of dac16, of the size list and of tia, the copied specifications and the pending list |
 | tests/ | tcltest files, cases/, fixtures/ and faults/ |
 | lef/ | the LEF view of `dac16` (generated, compared with each build) |
 | doc/ | the package's manual, datasheets, the design review table and studies |
