@@ -225,10 +225,12 @@ Review of the current-to-voltage stage
 --------------------------------------
 
 The specification of ``tia`` (signoff/tia.limits.toml) was reviewed before
-any part of the stage was built. Four of its five cases concern parts that
-are not built yet, and their rows of the specification are held by the
-pending rows ``tia:*`` and ``haarow:release:tia``. The fourth case concerns
-``dac16`` as built, and its noise row is measured and met now.
+any part of the stage was built. ``ota`` and ``isink`` are now built and
+signed off alone by ``signoff run signoff/tia.toml``; ``tia`` itself is not
+drawn yet, and its rows are held by the pending rows ``tia:spec:ROW`` and
+``haarow:release:tia``. The fourth case concerns ``dac16`` as built, and its
+noise row is measured and met. "Tia run" below means ``signoff run
+signoff/tia.toml`` of 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -248,8 +250,10 @@ pending rows ``tia:*`` and ``haarow:release:tia``. The fourth case concerns
      - Rf is drawn near 5.5 kOhm (1.48 V and 0.36 V at ss, -40 C, and Cf up
        to about 3.7 pF). The output range is stated as 0.9 V +- 80 uA x Rf,
        and the gain of ``ota`` is taken at outputs of 0.35, 0.9 and 1.45 V.
-     - Not built yet: rail_margin and settle_out of ``tia`` at ss, -40 C and
-       ota_gain at the three outputs, held by ``tia:*``.
+     - Tia run: ota_gain at the three outputs, 64.7 to 69.6 dB (least of
+       the three at each point). Not built yet: rail_margin and settle_out
+       of ``tia`` at ss, -40 C, held by ``tia:spec:rail_margin`` and
+       ``tia:spec:settle_out``. See T6 for the temperature coefficient.
    * - T2
      - A unity-gain follower stepped from 0.4 to 1.4 V moves the input
        common mode over a range that no single input pair covers at 1.8 V,
@@ -259,14 +263,18 @@ pending rows ``tia:*`` and ``haarow:release:tia``. The fourth case concerns
      - Slew is measured in the inverting connection of gain -1, with the
        inputs at 0.9 V and 1 pF of load, the output stepping between 0.4
        and 1.4 V.
-     - Not built yet: ota_slew, held by ``tia:*``.
+     - Tia run: ota_slew 22.9 to 31.2 V/us, the falling edge the slower
+       at every point; tcltest ota-slew-* and ota-hand-slew.
    * - T3
      - An excursion row that steps only codes 5 to 11 passes a class-A
        output stage that slews on the steps at 13 to 16, where it sinks
        about 120 uA.
      - high
      - The steps are 0 to 3, 5 to 8, 8 to 11 and 13 to 16, each both ways.
-     - Not built yet: vg_step, held by ``tia:*``.
+     - The output stage of ``ota`` sinks 320 uA at every corner and keeps
+       0.32 V above its Vdsat at 0.4 V while it sinks 120 uA (``make
+       ota-headroom``). Not built yet: vg_step, held by
+       ``tia:spec:vg_step``.
    * - T4
      - At code 8 the bias noise of ``dac16`` cancels in the differential
        output, so a noise row taken there cannot see it. It adds coherently
@@ -282,7 +290,7 @@ pending rows ``tia:*`` and ``haarow:release:tia``. The fourth case concerns
        15.3 nA at codes 0 and 16 and 3.41 to 3.97 nA at code 8, against
        59.5 to 61.7 nA with the mirror; tcltest noise-hand-code8 and
        noise-hand-code16. The noise row of ``tia`` is not built yet and is
-       held by ``tia:*``.
+       held by ``tia:spec:noise``.
    * - T5
      - Near crossover the Miller output impedance is close to that of its
        load, so a loop gain found by a single break with a large inductor
@@ -291,7 +299,26 @@ pending rows ``tia:*`` and ``haarow:release:tia``. The fourth case concerns
      - The loop gain is found by two-injection (Middlebrook or Tian) at the
        amplifier output.
      - Not built yet: phase_margin, with a hand check of one point against
-       the overshoot of a closed-loop step, held by ``tia:*``.
+       the overshoot of a closed-loop step, held by
+       ``tia:spec:phase_margin``.
+   * - T6
+     - Found while building ``ota`` and ``isink``: ngspice reads the body of
+       the kit's res_xhigh_po as a voltage-dependent resistor, without the
+       model's temperature coefficient and without thermal noise (only the
+       two heads are noisy). 5.5 kOhm reads 5495, 5499 and 5489 Ohm at -40,
+       27 and 85 C at tt. The model's coefficient is -1.47e-3 - 5e-7 rs, -2.47e-3 /K at the typical
+       sheet resistance of 2000 Ohm, so the resistor is about 18 % high at
+       -40 C and 13 % low at 85 C against 27 C, not the 10 % that T1
+       assumed.
+     - high
+     - The kit's model cannot be mended here. The datasheets work the
+       coefficient in by hand: the gain of ``ota`` with an ideal 4043 Ohm
+       Rf at ff, 85 C (the typical coefficient, the heavier load) is
+       63.2 dB, and the cascode of ``isink`` keeps
+       0.233 V at ss, -40 C. The rail margin, settling and noise of ``tia``
+       must add the same terms when they are built.
+     - doc/ota.rst and doc/isink.rst. Not built yet: rail_margin,
+       settle_out and noise, held by their ``tia:spec`` rows.
 
 Found while building
 --------------------

@@ -361,10 +361,11 @@ mismatch is -0.42 to -0.72 mV.
 ngspice reads the kit's res_xhigh_po without its temperature coefficient
 (its body is a voltage-dependent resistor, and 5.5 kOhm reads 5495, 5499
 and 5489 Ohm at -40, 27 and 85 C at tt), so Rf of the gain bench does not
-fall when hot. With the model's coefficient of about -2.5e-3 /K, Rf at
-ff, 85 C is 4043 Ohm in place of 4669 Ohm. The gain deck with an ideal
-4043 Ohm in place of Rf, on the extracted netlist at ff, 85 C, gives
-63.2 dB at 0.35 V, still above 60 dB.
+fall when hot. With the model's coefficient (-1.47e-3 - 5e-7 rs, from
+-2.32e-3 /K at ff to -2.47e-3 /K typical), Rf at ff, 85 C is 4043 to
+4083 Ohm in place of 4669 Ohm. The gain deck with an ideal 4043 Ohm in
+place of Rf, on the extracted netlist at ff, 85 C, gives 63.2 dB at 0.35 V,
+still above 60 dB.
 
 Hand checks
 -----------
