@@ -83,7 +83,7 @@ foreach {case arguments message} {
     dummy-over {nfet_01v8 -w 1 -l 1 -dummy 3} {-dummy 3 is over the largest 2}
     dummy-under {nfet_01v8 -w 1 -l 1 -dummy -1} {-dummy "-1" must be a whole number of at least 0}
     reach {nfet_01v8 -w 0.42 -l 4.425 -nf 2 -dummy 2} {-l 4.425 with -nf 2 and -dummy 2 draws a diffusion 28.82 um long, over the largest 28.79 um that keeps it within 15 um of a tap (LU.3)}
-    grid {nfet_01v8 -w 1.002 -l 1} {-w 1.002 and -l 1 must lie on the 5 nm grid}
+    grid {nfet_01v8 -w 1.002 -l 1} {-w 1.002 is off the 5 nm grid}
     missing-l {nfet_01v8 -w 1} {option "-l" is required}
     unknown {nfet_01v8 -w 1 -l 1 -rows 2} {unknown option "-rows" (known: -w, -l, -nf, -dummy, -place, -name)}
     no-value {nfet_01v8 -w 1 -l} {option "-l" has no value ("-name" follows it)}

@@ -9,11 +9,11 @@ test unit-nokit {a device that is not a kit device stops and names it} -body {
 foreach device {pfet_01v8 nfet_01v8} {
     test unit-$device-w-under {width just under the kit minimum} -body {
         refused [list haa::unit $device -w 0.415 -l 0.15 -name bad_w]
-    } -match glob -result {*-w 0.415 is under the kit's minimum width 0.42*}
+    } -match glob -result {*-w 0.415 is under the kit's minimum 0.42 for *}
 
     test unit-$device-l-under {length just under the kit minimum} -body {
         refused [list haa::unit $device -w 0.42 -l 0.145 -name bad_l]
-    } -match glob -result {*-l 0.145 is under the kit's minimum length 0.15*}
+    } -match glob -result {*-l 0.145 is under the kit's minimum 0.15 for *}
 
     test unit-$device-at-minimum {exactly the kit minimum draws the cell and its netlist} -body {
         haa::unit $device -w 0.42 -l 0.15 -name min_$device
@@ -39,7 +39,7 @@ test unit-not-a-number {a width that is not a number stops and names it} -body {
 
 test unit-off-grid {a size off the 5 nm grid stops} -body {
     refused {haa::unit pfet_01v8 -w 1.002 -l 1 -name bad_grid}
-} -match glob -result {*must lie on the 5 nm grid*}
+} -match glob -result {*-w 1.002 is off the 5 nm grid*}
 
 test unit-bad-fingers {a finger count of zero stops} -body {
     refused {haa::unit pfet_01v8 -w 1 -l 1 -nf 0 -name bad_nf}

@@ -96,25 +96,34 @@ proc haa::unitargs {device} {
     return [list -w [dict get $device w] -l [dict get $device l] -nf [dict get $device nf] -dummy [dict get $device dummy]]
 }
 
-# Size checks ahead of any drawing, so a bad cell draws nothing.
+# Size checks of one transistor ahead of any drawing, so a bad call draws
+# nothing: w and l from the kit's minimum to the largest and on the grid, nf
+# and dummy whole numbers up to the largest, and a row within reach of its
+# taps. OPTION names the device dict, as "-src", or is empty for the
+# command's own -w, -l, -nf and -dummy.
 proc haa::checksize {command option device values} {
     variable largest
     set model [kitdevice $command $device]
+    set names {}
+    foreach key {w l nf dummy} {
+        dict set names $key [expr {$option eq "" ? "-$key" : "$option $key"}]
+    }
     foreach key {w l} {
-        set value [number $command "$option $key" [dict get $values $key]]
+        set name [dict get $names $key]
+        set value [number $command $name [dict get $values $key]]
         set least [kitminimum $model ${key}min]
         if {$value < $least - 1e-9} {
-            error "$command: $option $key $value is under the kit's minimum $least for $device"
+            error "$command: $name $value is under the kit's minimum $least for $device"
         }
-        atmost $command "$option $key" $value [dict get $largest $key] um
+        atmost $command $name $value [dict get $largest $key] um
         if {abs([snapped $value] - $value) > 1e-9} {
-            error "$command: $option $key $value is off the 5 nm grid"
+            error "$command: $name $value is off the 5 nm grid"
         }
     }
-    count $command "$option nf" [dict get $values nf]
-    count $command "$option dummy" [dict get $values dummy] 0
+    count $command [dict get $names nf] [dict get $values nf]
+    count $command [dict get $names dummy] [dict get $values dummy] 0
     foreach key {nf dummy} {
-        atmost $command "$option $key" [dict get $values $key] [dict get $largest $key]
+        atmost $command [dict get $names $key] [dict get $values $key] [dict get $largest $key]
     }
     rowcheck $command $option [dict get $values l] [dict get $values nf] [dict get $values dummy]
 }

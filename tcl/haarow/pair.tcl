@@ -25,28 +25,14 @@ proc haa::pair {device args} {
         if {[dict get $o $key] eq ""} {
             error "$command: option \"-$key\" is required"
         }
-        number $command -$key [dict get $o $key]
     }
+    checksize $command "" $device [dict filter $o key w l nf dummy]
     set w [dict get $o w]
     set l [dict get $o l]
-    set nf [count $command -nf [dict get $o nf]]
-    set dummy [count $command -dummy [dict get $o dummy] 0]
-    foreach key {w l} value [list $w $l] {
-        set least [kitminimum $model ${key}min]
-        if {$value < $least - 1e-9} {
-            error "$command: -$key $value is under the kit's minimum $least for $device"
-        }
-    }
-    variable largest
-    foreach key {w l nf dummy} unit {um um "" ""} {
-        atmost $command -$key [dict get $o $key] [dict get $largest $key] $unit
-    }
+    set nf [dict get $o nf]
+    set dummy [dict get $o dummy]
     if {$nf % 2 != 0} {
         error "$command: -nf $nf is odd, and a quarter needs a source at each end for its dummies"
-    }
-    rowcheck $command "" $l $nf $dummy
-    if {abs([snapped $w] - $w) > 1e-9 || abs([snapped $l] - $l) > 1e-9} {
-        error "$command: -w $w and -l $l must lie on the 5 nm grid"
     }
     set size [dict create w $w l $l nf $nf dummy $dummy]
     set tables {{{n p} {p n}} {{p n} {n p}}}

@@ -33,30 +33,12 @@ proc haa::unit {device args} {
         if {[dict get $o $key] eq ""} {
             error "$command: option \"-$key\" is required"
         }
-        number $command -$key [dict get $o $key]
     }
+    checksize $command "" $device [dict filter $o key w l nf dummy]
     set w [dict get $o w]
     set l [dict get $o l]
-    set nf [count $command -nf [dict get $o nf]]
-    set dummy [count $command -dummy [dict get $o dummy] 0]
-    set wmin [kitminimum $model wmin]
-    set lmin [kitminimum $model lmin]
-    if {$w < $wmin - 1e-9} {
-        error "$command: -w $w is under the kit's minimum width $wmin for $device"
-    }
-    if {$l < $lmin - 1e-9} {
-        error "$command: -l $l is under the kit's minimum length $lmin for $device"
-    }
-    variable largest
-    foreach key {w l} unit {um um} {
-        atmost $command -$key [dict get $o $key] [dict get $largest $key] $unit
-    }
-    atmost $command -nf $nf [dict get $largest nf]
-    atmost $command -dummy $dummy [dict get $largest dummy]
-    rowcheck $command "" $l $nf $dummy
-    if {abs([snapped $w] - $w) > 1e-9 || abs([snapped $l] - $l) > 1e-9} {
-        error "$command: -w $w and -l $l must lie on the 5 nm grid"
-    }
+    set nf [dict get $o nf]
+    set dummy [dict get $o dummy]
     set name [dict get $o name]
     if {$name eq ""} {
         set name unit_[string range $device 0 3]
