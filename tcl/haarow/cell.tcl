@@ -96,6 +96,18 @@ proc haa::unitargs {device} {
     return [list -w [dict get $device w] -l [dict get $device l] -nf [dict get $device nf] -dummy [dict get $device dummy]]
 }
 
+# The size {w l nf dummy} of a primitive's own options O, checked.
+proc haa::optionsize {command device o} {
+    foreach key {w l} {
+        if {[dict get $o $key] eq ""} {
+            error "$command: option \"-$key\" is required"
+        }
+    }
+    set size [dict filter $o key w l nf dummy]
+    checksize $command "" $device $size
+    return $size
+}
+
 # Size checks of one transistor ahead of any drawing, so a bad call draws
 # nothing: w and l from the kit's minimum to the largest and on the grid, nf
 # and dummy whole numbers up to the largest, and a row within reach of its

@@ -21,20 +21,11 @@ proc haa::pair {device args} {
     set command haa::pair
     set model [kitdevice $command $device pairdevices]
     set o [options $command {w "" l "" nf 2 dummy 1 place {{n p} {p n}} name pair} $args]
-    foreach key {w l} {
-        if {[dict get $o $key] eq ""} {
-            error "$command: option \"-$key\" is required"
-        }
-    }
-    checksize $command "" $device [dict filter $o key w l nf dummy]
-    set w [dict get $o w]
-    set l [dict get $o l]
-    set nf [dict get $o nf]
-    set dummy [dict get $o dummy]
+    set size [optionsize $command $device $o]
+    dict with size {}
     if {$nf % 2 != 0} {
         error "$command: -nf $nf is odd, and a quarter needs a source at each end for its dummies"
     }
-    set size [dict create w $w l $l nf $nf dummy $dummy]
     set tables {{{n p} {p n}} {{p n} {n p}}}
     if {[catch {lmap row [dict get $o place] {list {*}$row}} place] || $place ni $tables} {
         error "$command: -place \"[dict get $o place]\" is not one of the two common centroids [join [lmap table $tables {string cat \{ $table \}}] { and }]"

@@ -29,16 +29,8 @@ proc haa::unit {device args} {
         return [pnp $device $model $args]
     }
     set o [options $command {w "" l "" nf 1 dummy 0 name ""} $args]
-    foreach key {w l} {
-        if {[dict get $o $key] eq ""} {
-            error "$command: option \"-$key\" is required"
-        }
-    }
-    checksize $command "" $device [dict filter $o key w l nf dummy]
-    set w [dict get $o w]
-    set l [dict get $o l]
-    set nf [dict get $o nf]
-    set dummy [dict get $o dummy]
+    set size [optionsize $command $device $o]
+    dict with size {}
     set name [dict get $o name]
     if {$name eq ""} {
         set name unit_[string range $device 0 3]
