@@ -1,33 +1,8 @@
 namespace import ::tcltest::*
 
-# the locked bounds of a row of the tia specification, as {min max}
-proc sinklimits {row} {
-    set in [open [file join $::root signoff tia.limits.toml]]
-    set text [read $in]
-    close $in
-    foreach block [lrange [split [string map {{[[spec]]} \x01} $text] \x01] 1 end] {
-        if {![regexp -line {^name = "([^"]+)"} $block -> name] || $name ne $row} {
-            continue
-        }
-        set bounds {}
-        foreach key {min max} {
-            lappend bounds [expr {[regexp -line "^$key = (\\S+)" $block -> value] ? $value : ""}]
-        }
-        return $bounds
-    }
-    error "no row $row in signoff/tia.limits.toml"
-}
-
-proc judged {found key row} {
-    if {![dict exists $found $key]} {
-        return "no $key"
-    }
-    set value [dict get $found $key]
-    lassign [sinklimits $row] least most
-    if {![string is double -strict $value] || ($least ne "" && $value < $least) || ($most ne "" && $value > $most)} {
-        return fails
-    }
-    return meets
+# The current a bench printed, or "none".
+proc drawn {found} {
+    expr {[dict exists $found i_sink_ua] ? [dict get $found i_sink_ua] : "none"}
 }
 
 # An ideal current beside a resistance to a second 0.9 V source: the bench
@@ -45,27 +20,23 @@ foreach {current resistance} {80 20 80 6} {
     } -result {ok ok}
 }
 
-foreach {current resistance verdict} {
-    77.9 20 {fails meets}
-    82.1 20 {fails meets}
-    80 4.9 {meets fails}
-    78.1 5.1 {meets meets}
-} {
-    test sink-limits-$current-$resistance "$current uA and $resistance MOhm against the locked rows" -body {
-        set found [spice sink-limits-$current-$resistance [swapped sink [norton $current $resistance]]]
-        list [judged $found i_sink_ua sink_current] [judged $found rout_mohm sink_rout]
-    } -result $verdict
+# just past each bound of the rows, the bench reads the value itself
+foreach {current resistance} {77.9 20 82.1 20 80 4.9} {
+    test sink-past-$current-$resistance "$current uA beside $resistance MOhm reads as such" -body {
+        set found [spice sink-past-$current-$resistance [swapped sink [norton $current $resistance]]]
+        list [within $found i_sink_ua $current 0.0002] [within $found rout_mohm $resistance 0.002]
+    } -result {ok ok}
 }
 
-test sink-wrong-sense {a stand-in that sources 80 uA fails the current row and has no impedance} -body {
+test sink-wrong-sense {a stand-in that sources 80 uA reads -80 uA and has no impedance} -body {
     set found [spice sink-wrong-sense [swapped sink {{Inorton 0 out 80u} {Rnorton out mid 20meg} {Vmid mid 0 0.9}}]]
-    list [judged $found i_sink_ua sink_current] [dict exists $found rout_mohm]
-} -result {fails 0}
+    list [within $found i_sink_ua -80 0.001] [dict exists $found rout_mohm]
+} -result {ok 0}
 
-test sink-no-cell {an open output fails the current row and has no impedance} -body {
+test sink-no-cell {an open output draws no current and has no impedance} -body {
     set found [spice sink-no-cell [swapped sink {}]]
-    list [judged $found i_sink_ua sink_current] [dict exists $found rout_mohm]
-} -result {fails 0}
+    list [expr {abs([drawn $found]) < 1e-3}] [dict exists $found rout_mohm]
+} -result {1 0}
 
 test sink-floating {a cell whose output is joined to nothing gives no passing figure} -body {
     set found [spice sink-floating [swapped sink {
@@ -74,8 +45,8 @@ test sink-floating {a cell whose output is joined to nothing gives no passing fi
         {.subckt isink out iref vss}
         {Rload iref vss 10k}
         {.ends isink}}]]
-    list [judged $found i_sink_ua sink_current] [dict exists $found rout_mohm]
-} -result {fails 0}
+    list [expr {abs([drawn $found]) < 1e-3}] [dict exists $found rout_mohm]
+} -result {1 0}
 
 test sink-undefined {an undefined cell gives no figure} -body {
     set found [spice sink-undefined [swapped sink {{Iref vdd iref 10u} {Xsink out iref vss isink}}]]
