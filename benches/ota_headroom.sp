@@ -1,7 +1,8 @@
 ota headroom, schematic only
 
 * the output held at 0.4 V while it sinks 120 uA and at 1.4 V while it
-* sources 120 uA, as at codes 13 to 16 and 0 to 3 of a three-code step
+* sources 120 uA, as at codes 13 to 16 and 0 to 3 of a three-code step,
+* then at 0.9 V unloaded
 .param level=0.9 load=0
 Vdd vdd 0 {vdd}
 Vref ref 0 0.9
@@ -52,6 +53,24 @@ echo "y_at_source_v = $&y_source"
 echo "vdsat_out_v = $&vdsat_out"
 echo "margin_out_v = $&margin_out"
 echo "i_out_ua = $&i_out"
+
+* quiescent at 0.9 V, no load
+alterparam level = 0.9
+alterparam load = 0
+reset
+op
+let i_supply = -i(vdd) * 1e6
+let i_sink = @m.xdut.xms_1.msky130_fd_pr__nfet_01v8[id] * 32e6
+let i_tail = @m.xdut.xmt_1.msky130_fd_pr__nfet_01v8[id] * 8e6
+echo "i_vdd_ua = $&i_supply"
+echo "i_sink_ua = $&i_sink"
+let gm_pair = @m.xdut.xmp_1.msky130_fd_pr__nfet_01v8[gm] * 4e6
+let c_pair = @m.xdut.xmp_1.msky130_fd_pr__nfet_01v8[cgg] * 4e15
+let gm_out = @m.xdut.xmo_1.msky130_fd_pr__pfet_01v8[gm] * 24e6
+echo "i_tail_ua = $&i_tail"
+echo "gm_pair_us = $&gm_pair"
+echo "c_pair_ff = $&c_pair"
+echo "gm_out_us = $&gm_out"
 .endc
 
 .end

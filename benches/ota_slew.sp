@@ -30,7 +30,9 @@ meas tran t_down10 when v(out)=$&down10 fall=1 from=400n
 * 0.8 V over each 10 % to 90 % time; the slower edge is the figure
 let rise = 0.8 / (t_up90 - t_up10) / 1e6
 let fall = 0.8 / (t_down10 - t_down90) / 1e6
-if (step_up > 0.5) & (step_down > 0.5)
+* an output that does not reach both levels of the inverting connection,
+* 0.4 V and 1.4 V, within 50 mV gives no figure
+if (abs(step_up - 1) < 0.05) & (abs(step_down - 1) < 0.05)
   compose edges values $&rise $&fall
   let slower = vecmin(edges)
   echo "step_up_v = $&step_up"
@@ -39,7 +41,7 @@ if (step_up > 0.5) & (step_down > 0.5)
   echo "slew_fall_v_us = $&fall"
   echo "slew_v_us = $&slower"
 else
-  echo "the output does not step by 0.5 V or more: no slew rate"
+  echo "the output does not step by 1 V: no slew rate"
 end
 .endc
 

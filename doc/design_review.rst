@@ -271,9 +271,9 @@ signoff/tia.toml`` of 2026-12-23.
        about 120 uA.
      - high
      - The steps are 0 to 3, 5 to 8, 8 to 11 and 13 to 16, each both ways.
-     - The output stage of ``ota`` sinks 320 uA at every corner and keeps
-       0.32 V above its Vdsat at 0.4 V while it sinks 120 uA (``make
-       ota-headroom``). Not built yet: vg_step, held by
+     - The output stage of ``ota`` sinks 338 to 361 uA at 0.9 V and keeps
+       at least 0.287 V above its Vdsat at 0.4 V while it sinks 120 uA
+       (``make ota-headroom`` of 2026-12-23). Not built yet: vg_step, held by
        ``tia:spec:vg_step``.
    * - T4
      - At code 8 the bias noise of ``dac16`` cancels in the differential
@@ -307,7 +307,8 @@ signoff/tia.toml`` of 2026-12-23.
        model's temperature coefficient and without thermal noise (only the
        two heads are noisy). 5.5 kOhm reads 5495, 5499 and 5489 Ohm at -40,
        27 and 85 C at tt, and its noise from 1 kHz to 1 MHz is 1.50 uV
-       against 9.54 uV of an ideal 5.5 kOhm (ngspice, tt, 27 C). The model's coefficient is -1.47e-3 - 5e-7 rs, -2.47e-3 /K at the typical
+       against 9.54 uV of an ideal 5.5 kOhm (an operating point and a
+       noise analysis in ngspice at tt, run by hand on 2026-12-23). The model's coefficient is -1.47e-3 - 5e-7 rs, -2.47e-3 /K at the typical
        sheet resistance of 2000 Ohm, so the resistor is about 18 % high at
        -40 C and 13 % low at 85 C against 27 C, not the 10 % that T1
        assumed.

@@ -236,12 +236,15 @@ voltages are in V.
 
 At ss, -40 C the output cascode has 0.293 V to spare and the mirror 0.227 V.
 The reference mirror's margin follows that of the output mirror within
-1 mV at every point. The
-simulation holds XRb at its 27 C value at every temperature, as the
-previous section explains. With the model's temperature coefficient
-(-2.62e-3 /K at ss), XRb is 19 % higher at -40 C, which moves 60 mV from
-the cascode to the mirror and leaves the cascode 0.233 V. At ff, 85 C it
-is 12 % lower, and the mirror keeps about 0.06 V.
+1 mV at every point. The simulation holds XRb at its 27 C value at every
+temperature, as the previous section explains. With the model's
+temperature coefficient (-2.62e-3 /K at ss), XRb is 19 % higher at -40 C,
+which by hand moves about 60 mV from the cascode to the mirror and leaves
+the cascode 0.233 V. At ff, 85 C it is 12 % lower, and by hand the mirror
+keeps about 0.06 V. The sink bench of the sign-off run's folders, run by
+hand on 2026-12-23 with the length of XRb scaled by the same factors, gives
+79.998 uA and 38.3 MOhm at ss, -40 C and 79.994 uA and 9.92 MOhm at ff,
+85 C, inside both rows.
 
 Results
 -------
@@ -303,10 +306,14 @@ Hand checks
 -----------
 
 tests/isink.test runs the sink bench on the schematic at tt, 27 C and
-prints the operating point of one finger of each device.
+prints the operating point of one finger of each device. The figures below
+are those of ``make unit-tests`` of 2026-12-23.
 
-The sink current is 79.997 uA against eight times the 10.000 uA of the
-reference finger, which agrees within 0.004 %. The test allows 0.5 %.
+The netlist holds eight output mirror fingers for one reference finger, and
+the sink current is 79.997 uA against eight times the 10 uA of the
+reference, which agrees within 0.004 %. The test allows 0.5 %, and counts
+the fingers of cells/isink.spice, so that a cell drawn with another ratio
+fails.
 
 The output resistance of a cascode is ro_c + ro_m + (gm_c + gmbs_c) ro_c
 ro_m. Eight cascode fingers of gm 165.2 uS, gmbs 30.1 uS and gds 1.317 uS

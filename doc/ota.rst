@@ -7,9 +7,9 @@ and the second a PMOS common-source stage on an NMOS sink. A cap_mim_m3_1
 capacitor Cc from the first-stage output ``y`` in series with a
 res_xhigh_po nulling resistor Rz closes the Miller loop around the second
 stage. The bias is one reference current of 10 uA into ``ibias``, which a
-diode of two fingers mirrors into the tail (eight fingers, 40 uA) and the
-sink (32 fingers of twice the width, 320 uA). The input common mode is
-0.9 V.
+diode of two fingers mirrors into the tail (eight fingers, 40 uA by the
+ratio) and the sink (32 fingers of twice the width, 320 uA by the ratio).
+The input common mode is 0.9 V.
 
 The cell is drawn by layout/ota.tcl with the package, and the same script
 writes its schematic netlist, cells/ota.spice, one line a finger. Its limits
@@ -123,8 +123,9 @@ under the PMOS row to the output gates and, through a via3, to the top
 plate of Cc, and ``out`` is a 1 um m3 line from the sinks up the right edge
 to the output drains. Metal3 of other nets keeps 1.34 um from Cc (capm.11).
 
-The cell is 65.2 um x 66.6 um (4351 um2), with 346 fF of wiring
-capacitance. The units of ``haa::unit`` are one row each, and their boxes
+The cell is 65.2 um x 66.6 um, and ``signoff run signoff/tia.toml`` of
+2026-12-23 gives an area of 4351 um2 and 346 fF of wiring capacitance. The
+units of ``haa::unit`` are one row each, and their boxes
 alone take about 3130 um2 with Cc. Two amplifiers therefore take 8700 um2 of
 the 15000 um2 that the area row allows for the whole of ``tia``, which
 leaves about 6300 um2 for two sinks (2042 um2 each), two Rf, two Cf of about
@@ -137,19 +138,20 @@ Design
 The limits that size the amplifier are the gain row (at least 60 dB at
 outputs of 0.35, 0.9 and 1.45 V, loaded by Rf to 0.9 V) and the slew row (at
 least 20 V/us in the inverting connection of gain -1). The stage itself
-asks for a loop that settles within a clock of 50 ns with Cf across Rf, and
-for an output that sinks or sources the 80 uA of Rf, the current into Cf on
+asks for a loop that settles to 0.5 LSB within two clocks (100 ns) with Cf
+across Rf, and for an output that sinks or sources the 80 uA of Rf, the current into Cf on
 a three-code step and the 1 pF load, about 120 uA, at 0.4 and 1.4 V.
 
 The slew-rate relation of the reference paper (Modeling and simulation of a
 Sigma-Delta digital to analog converter using VHDL-AMS, section II.D, eq. 5)
-gives SR = Imax / C, with the tail current as Imax and Cc as C. The tail of
-40 uA (37.5 uA simulated at tt, 27 C) over Cc of 0.996 pF bounds the slew
-rate at 37.7 V/us, near twice the row, because the output edge also waits
+gives SR = Imax / C, with the tail current as Imax and Cc as C. The tail
+current (37.5 uA at tt, 27 C, ``make ota-headroom`` of 2026-12-23) over Cc
+(0.996 pF by the kit's model for 22.17 um square) bounds the slew rate at
+37.7 V/us. That is near twice the row, because the output edge also waits
 for node ``y`` and for the mirror's gate node ``x``. The same equation gives
-the gain-bandwidth product as gm / (2 pi Cc): 304 uS of the input pair over
-Cc gives 48.6 MHz, the loop bandwidth that the architecture's excursion
-estimate assumes.
+the gain-bandwidth product as gm / (2 pi Cc). The 304 uS of the pair's side
+(the same run) over Cc gives 48.6 MHz, the loop bandwidth that the
+architecture's excursion estimate assumes.
 
 The slew error of section III.C (eq. 12) is e_max = fs / (2 (nl - 1) SR) /
 (nl - 1), with SR in full scales a second. Each output of ``tia`` spans
@@ -160,19 +162,30 @@ eq. 11 is e_max / sqrt(3) = 0.87e-3. In the stage a step of three codes is
 165 mV, which the amplifier slews in 7 ns of the 50 ns clock.
 
 The damping of section III.B (eq. 9) is that of the stage without Cf, the
-circuit of the paper. With A0 = 3127 (tt, 27 C), tau = A0 / (2 pi GBW) =
-10.2 us, Rf = 5.5 kOhm, C_in = 0.31 pF (half the gate capacitance of one side
-of the pair, 0.62 pF), C_h = 0.5 pF for the summing node and the terms of
-C_sc and R_on left out (under 2 %), the natural frequency is 35 MHz and the
-damping factor 0.36. A stage with Rf alone would ring at every code step,
-which is why ``tia`` puts Cf across Rf; its value is chosen with ``tia``.
+circuit of the paper, and it bounds the gain-bandwidth product from the
+other side. Its natural frequency grows with the square root of A0 / tau,
+the amplifier's gain-bandwidth, while 2 omega_n zeta stays near 1 / (Rf (2
+C_in + C_h)), so a faster amplifier settles faster but rings more. With A0 =
+3127 (the gain at 0.9 V in the hand check below), tau = A0 / (2 pi GBW) =
+10.2 us, Rf = 5.5 kOhm, C_in = 0.31 pF (half the 0.614 pF gate capacitance of
+one side of the pair, ``make ota-headroom`` at tt, 27 C), C_h = 0.5 pF for
+the summing node and the terms of C_sc and R_on left out (under 2 %), the
+natural frequency is 35 MHz and the damping factor 0.36. The 48.6 MHz were
+kept for the settling and excursion rows of ``tia``. A stage with Rf alone
+would then ring at every code step, so ``tia`` puts Cf across Rf, and the
+value of Cf is chosen with ``tia``.
 
-The second stage is class A. Its sink of 32 fingers carries 320 uA at
-every corner, so that at an output of 0.4 V, while it sinks 120 uA for the
-load, the output devices still carry 200 uA and their gm holds the gain.
-The nulling resistor Rz of 3 kOhm lies above 1 / gm of the output stage
-(245 Ohm at tt, 27 C), so the zero of the Miller loop moves into the left
-half plane, near 58 MHz, where it adds phase at the loop's crossover.
+The second stage is class A. Its sink of 32 fingers is 320 uA by the
+ratio and carries 338 to 361 uA at 0.9 V over the nine points, because its
+drain sits above the diode's (``make ota-headroom`` of 2026-12-23). At an
+output of 0.4 V, while it sinks 120 uA for the load, the output devices
+therefore still carry over 200 uA and their gm holds the gain. One
+amplifier draws 377 to 398 uA from vdd at 0.9 V, besides its 10 uA
+reference, so the two of ``tia`` take about 800 uA of the 1000 uA of its
+supply row. The nulling resistor Rz of 3 kOhm lies above 1 / gm of the
+output stage (245 Ohm from 4086 uS at tt, 27 C), so the zero of the Miller
+loop moves from the right half plane into the left, near 58 MHz. Its effect
+on the phase margin of ``tia`` is judged with ``tia``.
 
 Headroom
 --------
@@ -255,16 +268,18 @@ an output held at 0.4 V while it sinks 120 uA and at 1.4 V while it sources
      - 0.220
 
 The y range runs from the tail voltage plus the Vdsat of the pair to vdd
-less the Vdsat of the load; the first stage's output stays inside it with at
-least 0.29 V to spare on each side. The pair needs 0.732 V of Vgs at ss,
--40 C and leaves the tail 0.168 V, 0.095 V above its Vdsat. That margin is
-about five thermal voltages at -40 C, where the tail works near weak
-inversion and its current depends on Vds only through its output
-conductance, so the NMOS pair fits
-with pfet_01v8 and nfet_01v8 and no other topology is needed. The margin
-grows with temperature. At 1.4 V the output devices source 498 uA (320 uA
-for the sink, 120 uA for the load and the rest through the sink's output
-conductance).
+less the Vdsat of the load. The first stage's output stays inside it with
+at least 0.29 V to spare on each side. The pair needs 0.732 V of Vgs at ss,
+-40 C and leaves the tail 0.168 V, 0.095 V above its Vdsat. This is the
+tightest margin of the design. It is about five thermal voltages at -40 C,
+where the tail works near weak inversion and its current depends on Vds
+only through its output conductance, and it grows with temperature. The
+NMOS pair therefore fits with pfet_01v8 and nfet_01v8, and no other
+topology is needed. The table holds no mismatch, and the steps of the
+summing node in ``tia``, which steer the tail to one side, are judged with
+``tia``. At 1.4 V at ss, -40 C the output devices source 498 uA, 120 uA
+for the load and the rest for the sink, which carries more at the higher
+drain voltage.
 
 Results
 -------
@@ -274,7 +289,7 @@ signoff/tia.toml`` run on 2026-12-23. The bench benches/ota.tcl runs two
 decks, benches/ota_gain.sp and benches/ota_slew.sp, because the figures of
 both rows belong to one bench named ``ota``. The gain deck holds the output
 at each level with a servo through the inverting input whose loop is open
-at 1 Hz, where the gain is read; the slew deck steps the input of the
+at 1 Hz, where the gain is read. The slew deck steps the input of the
 inverting connection and reads each edge's 10 % to 90 % time.
 
 .. list-table::
@@ -353,10 +368,10 @@ inverting connection and reads each edge's 10 % to 90 % time.
 
 The least gain is 64.7 dB (ff, 85 C, at 0.35 V, where the output sinks the
 most current from Rf), against 60 dB. The least slew rate is 22.9 V/us (ss,
-85 C), against 20 V/us. The falling edge is the slower at every point: the
-mirror load must then source the tail current into ``y``, and its gate node
-``x`` carries the gates of both loads. The offset of the schematic without
-mismatch is -0.42 to -0.72 mV.
+85 C), against 20 V/us. The falling edge is the slower at every point,
+because the mirror load must then source the tail current into ``y``, and
+its gate node ``x`` carries the gates of both loads. The offset without
+mismatch (figure offset_mv of the same run) is -0.42 to -0.72 mV.
 
 ngspice reads the kit's res_xhigh_po without its temperature coefficient
 (its body is a voltage-dependent resistor, and 5.5 kOhm reads 5495, 5499
@@ -365,13 +380,16 @@ fall when hot. With the model's coefficient (-1.47e-3 - 5e-7 rs, from
 -2.32e-3 /K at ff to -2.47e-3 /K typical), Rf at ff, 85 C is 4043 to
 4083 Ohm in place of 4669 Ohm. The gain deck with an ideal 4043 Ohm in
 place of Rf, on the extracted netlist at ff, 85 C, gives 63.2 dB at 0.35 V,
-still above 60 dB.
+still above 60 dB. That run took the gain deck of the sign-off run's folder
+for ff, 85 C with XRf replaced by the ideal resistor, and was run once by
+hand on 2026-12-23.
 
 Hand checks
 -----------
 
 tests/ota.test runs both benches on the schematic at tt, 27 C and reads the
-operating point of each group of fingers at an output of 0.9 V.
+operating point of each group of fingers at an output of 0.9 V. The
+figures below are those of ``make unit-tests`` of 2026-12-23.
 
 The dc gain is the product of the two stages, gm of the pair's side p over
 the conductance at ``y`` (its gds and that of the load) and gm of the output
@@ -383,17 +401,19 @@ of the figure in dB.
 The slew rate is bounded by the tail current over Cc, 37.53 uA / 0.996 pF =
 37.7 V/us, and the bench reads 29.8 V/us (0.79 of the bound). The test
 requires the bench between 0.6 and 1.0 of the bound, so that a factor of 2
-either way fails.
+either way fails. It cannot tell the edges apart (32.7 and 29.8 V/us both
+lie inside), which the stand-in cases below cover.
 
 tests/ota.test also runs both decks with behavioural amplifiers in place of
 ``ota``: gains that differ at the three outputs in each order report the
 least, edges of 30 and 20 V/us in both orders report the slower, a gain of
 59.9 dB and a slew rate of 19.9 V/us read as such, and an inverted, stuck or
-undefined amplifier gives no figure.
+undefined amplifier gives no figure. So does an output that clips at
+1.15 V, whose shorter step would otherwise read faster than it slews.
 
 Faults
 ------
 
 signoff/tia.toml plants ``ota_tail_halved`` (tests/faults), which draws the
 tail with four fingers in place of eight and writes the netlist to match, so
-that the slew rate halves; ``signoff run`` requires it to fail ota_slew.
+that the slew rate halves. ``signoff run`` requires it to fail ota_slew.

@@ -84,10 +84,16 @@ proc sinkschematic {} {
     return $::sinkfound
 }
 
-test sink-hand-ratio {the sink carries eight times the reference finger's current} -body {
-    set found [sinkschematic]
-    within $found i_sink_ua [expr {8 * [dict get $found mr_id] * 1e6}] 0.005
-} -result ok
+# The output mirror has eight times the fingers of the reference mirror, so
+# the sink carries eight times the bench's 10 uA reference.
+test sink-hand-ratio {the sink current against the 8:1 finger ratio times the reference} -body {
+    set in [open [file join $::root cells isink.spice]]
+    set netlist [read $in]
+    close $in
+    set ratio [expr {double([llength [regexp -all -inline -line {^XMo_\d+ } $netlist]]) \
+        / [llength [regexp -all -inline -line {^XMr_\d+ } $netlist]]}]
+    list $ratio [within [sinkschematic] i_sink_ua [expr {$ratio * 10.0}] 0.005]
+} -result {8.0 ok}
 
 # Eight cascode fingers on eight mirror fingers: gm and gmbs add, and each
 # output conductance is eight times a finger's, so

@@ -102,11 +102,18 @@ test ota-slew-past-limit {a slew of 19.9 V/us on both edges reads 19.9} -body {
     within [otarun slew-past ota_slew [slewing 19.9 19.9]] slew_v_us 19.9 0.004
 } -result ok
 
-test ota-slew-short-step {an output that steps by less than 0.5 V gives no slew rate} -body {
+test ota-slew-short-step {an output that steps by 0.2 V gives no slew rate} -body {
     set lines [list ".subckt standin vdd vss inp inn out ibias" \
         "Eamp out vss vol='0.9 + 0.2 * (v(inp) - v(inn))'" "Rbias ibias vss 10k" ".ends standin" \
         "Xdut vdd 0 ref inn out ibias standin"]
     dict exists [otarun slew-short ota_slew $lines] slew_v_us
+} -result 0
+
+# A clipped output steps by 0.75 V in less time, so 0.8 V over its 10 % to
+# 90 % time would read faster than the amplifier slews.
+test ota-slew-clipped {an output of 17 V/us that clips at 1.15 V gives no slew rate} -body {
+    set lines [lreplace [slewing 17 17] 4 4 "Eout out vss vol='min(v(n), 1.15)'"]
+    dict exists [otarun slew-clipped ota_slew $lines] slew_v_us
 } -result 0
 
 test ota-slew-undefined {an undefined amplifier gives no slew rate} -body {

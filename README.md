@@ -12,9 +12,8 @@ doc/study_snr.rst, the corners outside the specification in
 doc/study_crossings.rst, and the review of the design with the runs behind
 it in doc/design_review.rst. The current-to-voltage stage `tia` that follows
 the array is built from the two-stage Miller amplifier `ota` (doc/ota.rst)
-and the 80 uA sink `isink` (doc/isink.rst), which are signed off alone by
-signoff/tia.toml; `tia` itself is not drawn yet. The 80 uA sink of the current-to-voltage
-stage, `isink`, is described in doc/isink.rst.
+and the 80 uA sink `isink` (doc/isink.rst). Both are signed off alone by
+signoff/tia.toml, and `tia` itself is not drawn yet.
 
 ## Set-up
 
@@ -33,7 +32,7 @@ and can crash (haa::writelef gives the details).
 `make test` runs the unit tests in Magic, then the ring and placement check
 (`make ring-check`), draws the cells of the size list (`make sizes`), and
 then runs `signoff run` on signoff/dac16.toml, signoff/sizes.toml and
-signoff/tia.toml, each whatever the one before it gave. Only a last line of `SIGNOFF PASS` from `signoff` means
+signoff/tia.toml. A failing configuration does not stop the ones after it. Only a last line of `SIGNOFF PASS` from `signoff` means
 signed off. `SIGNOFF OPEN` means that every failing item is on the list in
 signoff/pending, which CI prints.
 
