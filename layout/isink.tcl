@@ -8,8 +8,13 @@ set sink(bias) 32k
 set sink(filter) 125k
 set sink(cap) 2p
 
+# fingers of each part; isink_out is drawn twice, a row under the reference
+# finger and a row over it
+set parts {isink_ref {mirror 1} isink_out {mirror 4} isink_cref {cascode 1} isink_cout {cascode 8}}
+
 haa::parts {
-    foreach {name device nf} {isink_ref mirror 1 isink_out mirror 4 isink_cref cascode 1 isink_cout cascode 8} {
+    foreach {name part} $parts {
+        lassign $part device nf
         haa::unit nfet_01v8 {*}[haa::unitargs [dict merge $sink($device) [list nf $nf dummy 1]]] -name $name
     }
     set bias [haa::res -r $sink(bias) -name isink_rb]
@@ -168,13 +173,16 @@ save isink
 # netlist, one line a finger
 set nfet sky130_fd_pr__nfet_01v8
 set lines {}
-lappend lines [haa::fetline Mr_1 xr vb vss vss $nfet {*}[dict values $sink(mirror)]]
-lappend lines [haa::fetline Mcr_1 vb iref xr vss $nfet {*}[dict values $sink(cascode)]]
-for {set i 1} {$i <= 8} {incr i} {
-    lappend lines [haa::fetline Mo_$i xo vf vss vss $nfet {*}[dict values $sink(mirror)]]
-}
-for {set i 1} {$i <= 8} {incr i} {
-    lappend lines [haa::fetline Mco_$i out iref xo vss $nfet {*}[dict values $sink(cascode)]]
+foreach {prefix part rows d g s} {
+    Mr isink_ref 1 xr vb vss
+    Mcr isink_cref 1 vb iref xr
+    Mo isink_out 2 xo vf vss
+    Mco isink_cout 1 out iref xo
+} {
+    lassign [dict get $parts $part] device nf
+    for {set i 1} {$i <= $rows * $nf} {incr i} {
+        lappend lines [haa::fetline ${prefix}_$i $d $g $s vss $nfet {*}[dict values $sink($device)]]
+    }
 }
 lappend lines [format "XRb iref vb vss %s l=%s" [dict get $bias device] [haa::trim [dict get $bias l]]]
 foreach name {XRf1_1 XRf1_2} ends {{vb fm} {vf fm}} {

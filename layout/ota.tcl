@@ -8,6 +8,8 @@ set devices {
     load   {pfet_01v8 w 8 l 2 nf 4 dummy 1}
     output {pfet_01v8 w 10 l 0.5 nf 8 dummy 0}
 }
+# units of each role, the pair's counted for one side
+set units {diode 1 tail 1 sink 4 input 2 load 1 output 3}
 
 haa::parts {
     dict for {role size} $devices {
@@ -53,7 +55,7 @@ set sinkbase [expr {[lindex $rail 3] - [lo [dict get $haa::pins(ota_sink) s]]}]
 set sinkx 1.0
 set sinkpitch 16.0
 set sinks {}
-for {set i 0} {$i < 4} {incr i} {
+for {set i 0} {$i < [dict get $units sink]} {incr i} {
     lappend sinks [haa::place ota_sink [expr {$sinkx + $i * $sinkpitch}] $sinkbase]
 }
 set railx1 [expr {[lindex [dict get [lindex $sinks 0] b] 0]}]
@@ -146,7 +148,7 @@ set loady [expr {$centre + $gap / 2.0 + $loadg}]
 set lx [haa::place ota_load $loadx $pmosy v]
 set ly [haa::place ota_load $loady $pmosy 180]
 set outputs {}
-for {set i 0} {$i < 3} {incr i} {
+for {set i 0} {$i < [dict get $units output]} {incr i} {
     lappend outputs [haa::place ota_output [expr {$loady + 2.02 + $i * 8.7}] $pmosy v]
 }
 set wells [list [dict get $lx well] [dict get $ly well] {*}[lmap unit $outputs {dict get $unit well}]]
@@ -222,17 +224,18 @@ proc fingers {prefix count d g s b device size} {
         lappend lines [haa::fetline ${prefix}_$i $d $g $s $b sky130_fd_pr__$device [dict get $size w] [dict get $size l]]
     }
 }
-foreach {prefix role count d g s b} {
-    Md diode 2 ibias ibias vss vss
-    Mt tail 8 tail ibias vss vss
-    Ms sink 32 out ibias vss vss
-    Mn input 4 x inn tail vss
-    Mp input 4 y inp tail vss
-    Mlx load 4 x x vdd vdd
-    Mly load 4 y x vdd vdd
-    Mo output 24 out y vdd vdd
+foreach {prefix role d g s b} {
+    Md diode ibias ibias vss vss
+    Mt tail tail ibias vss vss
+    Ms sink out ibias vss vss
+    Mn input x inn tail vss
+    Mp input y inp tail vss
+    Mlx load x x vdd vdd
+    Mly load y x vdd vdd
+    Mo output out y vdd vdd
 } {
     set size [lassign [dict get $devices $role] device]
+    set count [expr {[dict get $units $role] * [dict get $size nf]}]
     fingers $prefix $count $d $g $s $b $device $size
 }
 lappend lines [format "XCc y cz sky130_fd_pr__cap_mim_m3_1 w=%s l=%s" [haa::trim [dict get $ccsize side]] [haa::trim [dict get $ccsize side]]]
