@@ -38,7 +38,7 @@ kit:
 
 layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl layout/common.tcl layout/sizes.tcl layout/ringcell.tcl layout/buscell.tcl $(wildcard tcl/haarow/*.tcl) | kit
+build/gds/%.gds: layout/%.tcl layout/common.tcl layout/sizes.tcl layout/ringcell.tcl layout/buscell.tcl $(wildcard tcl/haarow/*.tcl tcl/haarow/*/*.tcl) | kit
 	@mkdir -p build/log
 	@rm -f $@
 	$(MAGIC) $< > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
@@ -66,7 +66,7 @@ views: layout $(TIACELLS:%=build/gds/%.gds) build/lef/dac16.lef
 
 sizes: build/sizes/drawn
 
-build/sizes/drawn: layout/sizes.list layout/sizelist.tcl layout/buscell.tcl $(SIZES) $(wildcard tcl/haarow/*.tcl) | kit
+build/sizes/drawn: layout/sizes.list layout/sizelist.tcl layout/buscell.tcl $(SIZES) $(wildcard tcl/haarow/*.tcl tcl/haarow/*/*.tcl) | kit
 	@rm -rf build/sizes
 	@mkdir -p build/sizes build/log
 	$(MAGIC) layout/sizelist.tcl > build/log/sizes.log 2>&1 || { tail -5 build/log/sizes.log; exit 1; }

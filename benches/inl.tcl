@@ -1,6 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tcl haarow table.tcl]
-source [file join $root tcl haarow inl.tcl]
+source [file join $root tcl haarow verify table.tcl]
+source [file join $root tcl haarow verify inl.tcl]
 
 proc fail {message} {
     puts stderr $message

@@ -1,7 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tcl haarow table.tcl]
-source [file join $root tcl haarow inl.tcl]
-source [file join $root tcl haarow mc.tcl]
+source [file join $root tcl haarow verify table.tcl]
+source [file join $root tcl haarow verify inl.tcl]
+source [file join $root tcl haarow verify mc.tcl]
 foreach part {shaper spectrum theory} {
     source [file join $root tcl haarow loop $part.tcl]
 }

@@ -1,5 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tcl haarow table.tcl]
+source [file join $root tcl haarow verify table.tcl]
 
 proc fail {message} {
     puts stderr "snr_tables: $message"

@@ -86,7 +86,7 @@ stops with a message; the chip machines of this project have Magic 8.3.629.
 
 | Folder | Contents |
 |---|---|
-| tcl/haarow/ | the package, one file a primitive, the ring and placement check, and the placement-table reader, the INL and Monte Carlo arithmetic and the behavioural loop (loop/), which also load in plain tclsh |
+| tcl/haarow/ | the package, one file a primitive. verify/ holds the code that measures and checks (the ring and placement check, the placement-table reader, the INL and Monte Carlo arithmetic) and loop/ the behavioural loop. The loop and every verify/ file but check.tcl also load in plain tclsh |
 | layout/ | one script a cell, drawn with the package, and the size list sizes.list |
 | cells/ | schematic netlists and placement tables written by the primitives (generated, compared with each build) |
 | benches/ | ngspice decks run by signoff, the inl and snr benches, Tcl commands that read the extracted netlist, and the ota bench, which runs the gain and slew decks |
