@@ -58,7 +58,13 @@ Ports
 Floorplan
 ---------
 
-The block is 142.4 um x 114.0 um (16248 um2, bounding box). From the bottom
+The block is 142.42 um x 114.09 um. The area row judges the figure
+dac16.area_um2 of the sign-off's lvs check, 16248 um2, which is the bounding
+box of every drawn layer of the GDS. The LEF gives 142.42 um x 113.97 um
+(16232 um2), because its macro ends at the lowest metal and leaves out the
+0.115 um by which the p+ implant of the ptap ring reaches further down (both
+from ``signoff run signoff/dac16.toml --only lvs`` and ``make dac16`` of
+2026-12-24). From the bottom
 up it holds the bias with its ptap ring, the gate (iref), replica and vcasc lines, the
 source grid, a channel of 16 node-a lines, the row of heads, the ntap ring,
 the output bus and the drive pins.
@@ -169,8 +175,8 @@ signoff/dac16.toml`` of this release.
    * - area
      - at most 20000 um2
      - 16248 um2
-     - bounding box
-     -
+     - GDS bounding box
+     - 16232 um2 (LEF size)
    * - noise
      - at most 25 nA
      - 15.33 nA

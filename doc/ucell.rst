@@ -127,9 +127,11 @@ The replica cascode, the vcasc diode, the copy and the NMOS pair are drawn by
 vcasc). In ``ubias`` the four replica quarters stand in a column beside the
 rails. In ``dac16`` the same block sits under the source array and the
 quarters sit on its dummy ring. The drawn bias cell is 39.8 um x 23.7 um
-(941 um2, bounding box). The figures of all 16 cells switching at once, the
-start-up and the output noise that the bias sets are in the ``dac16``
-datasheet.
+(941 um2, bounding box). Neither vcasc nor iref has a decoupling
+capacitor. The kick bench of the ``dac16`` datasheet switches all 16 cells at
+once and finds both lines quiet enough without one (``signoff sim
+signoff/dac16.toml kick``, section "All cells switching"). The start-up and
+the output noise that the bias sets are in the same datasheet.
 
 Headroom
 --------
