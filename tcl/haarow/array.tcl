@@ -161,9 +161,78 @@ proc haa::array {args} {
     variable pins
     variable vpitch
     variable hpitch
-    variable largestarray
     set command haa::array
-    set o [options $command {cell "" n 16 place quadquad dummies 1 name array} $args]
+    set o [arrayoptions $command $args]
+    dict with o {}
+
+    # site pitch from the quarter and a channel of tracks on its right
+    set q $pins(${cell}_src)
+    lassign [dict get $q bbox] ux1 uy1 ux2 uy2
+    set slots [expr {$side + 2}]
+    set channel [expr {$ux2 + 0.3 + 0.16}]
+    set pitchx [snapped [expr {$ux2 - [lindex [dict get $q b] 0] + 0.92 + ($slots - 1) * $vpitch}]]
+    set pitchy [snapped [expr {$uy2 - $uy1 + 0.4}]]
+    set sites [placement $command $place $n $dummies $pitchx $pitchy]
+    set count [expr {2 * $dummies + 2 * $side}]
+    set width [expr {$count * $pitchx}]
+    set height [expr {$count * $pitchy}]
+    set grid [dict create cell $cell pitchx $pitchx pitchy $pitchy ux1 $ux1 uy1 $uy1 ux2 $ux2 uy2 $uy2 \
+        left [lindex [dict get $q b] 0] channel $channel count $count width $width height $height \
+        slot [channelslots $sites $slots $count]]
+
+    # The signoff of an array grows faster than its size once the head row
+    # passes 1 mm (over 3 minutes for one of 4 mm), so longer rows are refused.
+    lassign [dict get $pins(${cell}_head) bbox] hx1 - hx2 -
+    set headrow [expr {$n * ($hx2 - $hx1 + 1.3) - 1.3}]
+    if {$headrow > 1000.0} {
+        error "$command: the row of $n heads of $cell is [format %.1f $headrow] um long, over the largest 1000 um"
+    }
+
+    fresh $name
+    set reach [gridsites $grid $sites]
+    set rails [gridrails $grid]
+
+    # below the grid: the vbias and replica drain lines
+    set below [expr {-4.0}]
+    set arline [expr {$below - $hpitch}]
+    set lines [dict create vbias $below ar $arline]
+    set spans [channelspans $grid $reach $lines]
+    set result [bottomlines $spans $lines]
+
+    # heads over the grid, node a and vcasc up to them
+    set first [expr {$height + 1.5}]
+    set vcascy [snapped [expr {$first + $n * $hpitch + 0.2}]]
+    set row [headrow $grid $n $vcascy]
+    set heads [dict get $row heads]
+    nodelines $heads $spans $first
+    set vcasc [vcascline $grid $heads $vcascy [expr {$arline - $hpitch}]]
+
+    # result
+    dict set result vcasc $vcasc
+    dict set result rails $rails
+    dict set result grid [list 0 0 [expr {$width - $pitchx + $ux2 - $ux1}] $height]
+    dict set result heads [dict get $row box]
+    set number 0
+    foreach head $heads {
+        incr number
+        foreach port {outp outn d db} {
+            dict set result $port$number [dict get $head $port]
+        }
+    }
+    dict set result pitch [list $pitchx $pitchy]
+
+    arraypins $result $n
+    save $name
+    writeplacement $name "$command [join $args]" $sites $n [list $pitchx $pitchy]
+    writenetlist $name "$command [join $args]" [arrayports $n] [arraylines $cell $sites]
+    return $result
+}
+
+# The options of haa::array, checked, with the side of the grid added.
+proc haa::arrayoptions {command arguments} {
+    variable pins
+    variable largestarray
+    set o [options $command {cell "" n 16 place quadquad dummies 1 name array} $arguments]
     set cell [dict get $o cell]
     if {$cell eq ""} {
         error "$command: option \"-cell\" is required"
@@ -174,7 +243,7 @@ proc haa::array {args} {
         }
     }
     set n [dict get $o n]
-    set side [side $command $n]
+    dict set o side [side $command $n]
     if {$n > [dict get $largestarray n]} {
         error "$command: -n $n is over the largest [dict get $largestarray n]"
     }
@@ -182,19 +251,14 @@ proc haa::array {args} {
     if {$dummies > [dict get $largestarray dummies]} {
         error "$command: -dummies $dummies is over the largest [dict get $largestarray dummies]"
     }
-    set name [dict get $o name]
+    dict set o dummies $dummies
+    return $o
+}
 
-    # site pitch from the quarter and a channel of tracks on its right
-    set q $pins(${cell}_src)
-    lassign [dict get $q bbox] ux1 uy1 ux2 uy2
-    set slots [expr {$side + 2}]
-    set channel [expr {$ux2 + 0.3 + 0.16}]
-    set pitchx [snapped [expr {$ux2 - [lindex [dict get $q b] 0] + 0.92 + ($slots - 1) * $vpitch}]]
-    set pitchy [snapped [expr {$uy2 - $uy1 + 0.4}]]
-    set sites [placement $command [dict get $o place] $n $dummies $pitchx $pitchy]
-    set count [expr {2 * $dummies + 2 * $side}]
-
-    # nets of each column's channel: vbias, the cells' node a, the replica's
+# The slot of each net in the channel of each column, keyed by "column,net":
+# vbias first, the cells' node a in order, the replica's ar last, and vcasc
+# in slot 1 of the last column.
+proc haa::channelslots {sites slots count} {
     set nets [dict create]
     foreach site $sites {
         lassign $site kind number quarter row column
@@ -216,18 +280,15 @@ proc haa::array {args} {
         dict set slot $column,ar [expr {$slots - 1}]
     }
     dict set slot [expr {$count - 1}],vcasc 1
+    return $slot
+}
 
-    # The signoff of an array grows faster than its size once the head row
-    # passes 1 mm (over 3 minutes for one of 4 mm), so longer rows are refused.
-    lassign [dict get $pins(${cell}_head) bbox] hx1 - hx2 -
-    set headrow [expr {$n * ($hx2 - $hx1 + 1.3) - 1.3}]
-    if {$headrow > 1000.0} {
-        error "$command: the row of $n heads of $cell is [format %.1f $headrow] um long, over the largest 1000 um"
-    }
-
-    fresh $name
-
-    # sites, their drains and gates on m1 to the channel, dummies tied to vdd
+# The quarters on their sites, their drains and gates on m1 to the channel,
+# and the dummies tied to vdd. Returns the lowest and highest via on each
+# channel track, keyed by "column,net".
+proc haa::gridsites {grid sites} {
+    variable vpitch
+    dict with grid {}
     set reach [dict create]
     foreach site $sites {
         lassign $site kind number quarter row column
@@ -265,24 +326,30 @@ proc haa::array {args} {
             dict set reach $key [list [expr {min($low, $at)}] [expr {max($high, $at)}]]
         }
     }
+    return $reach
+}
 
-    # one well over the grid, and vdd rails along every row across the channels
-    set width [expr {$count * $pitchx}]
-    set height [expr {$count * $pitchy}]
+# One well over the grid, and vdd rails along every row across the channels.
+# Returns the rails.
+proc haa::gridrails {grid} {
+    dict with grid {}
     rect nwell 0 0 [expr {$width - $pitchx + $ux2 - $ux1}] $height
     set rails {}
     for {set row 0} {$row < $count} {incr row} {
         set y1 [expr {$row * $pitchy}]
-        set x1 [expr {[lindex [dict get $q b] 0] - $ux1}]
+        set x1 [expr {$left - $ux1}]
         set x2 $width
         rect m1 $x1 $y1 $x2 [expr {$y1 + 0.3}]
         lappend rails [list $x1 $y1 $x2 [expr {$y1 + 0.3}]]
     }
+    return $rails
+}
 
-    # below the grid: the vbias and replica drain lines
-    set below [expr {-4.0}]
-    set arline [expr {$below - $hpitch}]
-    set lines [dict create vbias $below ar $arline]
+# Each channel track as {x low high}, keyed by "column,net". The vbias and
+# ar tracks reach down to their lines below the grid, at the heights LINES.
+proc haa::channelspans {grid reach lines} {
+    variable vpitch
+    dict with grid {}
     set spans [dict create]
     dict for {key range} $reach {
         lassign [split $key ,] column net
@@ -293,6 +360,12 @@ proc haa::array {args} {
         }
         dict set spans $key [list $tx $low $high]
     }
+    return $spans
+}
+
+# The vbias and ar lines on m3 below the grid, fed by their channel tracks.
+# Returns the box of each line.
+proc haa::bottomlines {spans lines} {
     foreach net {vbias ar} {
         set xs {}
         dict for {key span} $spans {
@@ -308,25 +381,37 @@ proc haa::array {args} {
         rect m3 {*}$line
         dict set result $net $line
     }
+    return $result
+}
 
-    # heads in switching order, centred over the grid
+# The heads in switching order, centred over the grid, their lower edge
+# 0.8 um above the vcasc line at VCASCY. Returns the placed heads and the
+# box of the row.
+proc haa::headrow {grid n vcascy} {
+    variable pins
+    dict with grid {}
     set h $pins(${cell}_head)
     lassign [dict get $h bbox] hx1 hy1 hx2 hy2
     set pitchh [snapped [expr {$hx2 - $hx1 + 1.3}]]
     set rowwidth [expr {$n * $pitchh - 1.3}]
     set hx0 [snapped [expr {($width - $pitchx + $ux2 - $ux1 - $rowwidth) / 2.0 - $hx1}]]
-    set first [expr {$height + 1.5}]
-    set vcascy [snapped [expr {$first + $n * $hpitch + 0.2}]]
     set hy [snapped [expr {$vcascy + 0.8 - $hy1}]]
     set heads {}
     for {set number 1} {$number <= $n} {incr number} {
         lappend heads [place ${cell}_head [expr {$hx0 + ($number - 1) * $pitchh}] $hy]
     }
+    set box [list [expr {$hx0 + $hx1}] [expr {$hy + $hy1}] [expr {$hx0 + ($n - 1) * $pitchh + $hx2}] [expr {$hy + $hy2}]]
+    return [dict create heads $heads box $box]
+}
 
-    # node a: channel tracks up to an m3 line each, m4 up to the head
-    for {set number 1} {$number <= $n} {incr number} {
+# Node a of each cell: its channel tracks up to an m3 line of its own, from
+# FIRST upwards, and m4 up to the head.
+proc haa::nodelines {heads spans first} {
+    variable hpitch
+    set number 0
+    foreach head $heads {
+        incr number
         set y [snapped [expr {$first + ($number - 1) * $hpitch}]]
-        set head [lindex $heads [expr {$number - 1}]]
         lassign [centre [dict get $head a]] jx jy
         set xs [list $jx]
         set pads [list [padbox $jx $y 0.2]]
@@ -347,8 +432,13 @@ proc haa::array {args} {
         via2 $jx $jy
         via1 $jx $jy
     }
+}
 
-    # vcasc: a line under the heads, fed up the last channel
+# The vcasc line under the heads at VCASCY, fed up the last channel from
+# FEED below the grid. Returns the box of the feed's foot.
+proc haa::vcascline {grid heads vcascy feed} {
+    variable vpitch
+    dict with grid {}
     set xs {}
     foreach head $heads {
         lassign [dict get $head vcasc] vx1 vy1 vx2 vy2
@@ -359,7 +449,6 @@ proc haa::array {args} {
     }
     set column [expr {$count - 1}]
     set tx [snapped [expr {$column * $pitchx - $ux1 + $channel + [dict get $slot $column,vcasc] * $vpitch}]]
-    set feed [expr {$arline - $hpitch}]
     rect m2 [expr {$tx - 0.16}] [expr {$feed - 0.225}] [expr {$tx + 0.16}] $vcascy
 
     # a feed closer than 0.8 um to a head's via would leave notches in both
@@ -379,26 +468,13 @@ proc haa::array {args} {
     }
     rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$vcascy - 0.15}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$vcascy + 0.15}]
+    return [list [expr {$tx - 0.16}] [expr {$feed - 0.225}] [expr {$tx + 0.16}] [expr {$feed + 0.225}]]
+}
 
-    # result
-    dict set result vcasc [list [expr {$tx - 0.16}] [expr {$feed - 0.225}] [expr {$tx + 0.16}] [expr {$feed + 0.225}]]
-    dict set result rails $rails
-    dict set result grid [list 0 0 [expr {$width - $pitchx + $ux2 - $ux1}] $height]
-    set top [expr {$hy + $hy2}]
-    dict set result heads [list [expr {$hx0 + $hx1}] [expr {$hy + $hy1}] \
-        [expr {$hx0 + ($n - 1) * $pitchh + $hx2}] $top]
-    set number 0
-    foreach head $heads {
-        incr number
-        foreach port {outp outn d db} {
-            dict set result $port$number [dict get $head $port]
-        }
-    }
-    dict set result pitch [list $pitchx $pitchy]
-
-    # ports: the bias lines, vdd on the first rail and each head's pins
+# The ports: the bias lines, vdd on the first rail and the pins of each head.
+proc haa::arraypins {result n} {
     set index 0
-    pin vdd m1 {*}[lindex $rails 0] [incr index]
+    pin vdd m1 {*}[lindex [dict get $result rails] 0] [incr index]
     foreach net {vbias ar vcasc} {
         pin $net [expr {$net eq "vcasc" ? "m2" : "m3"}] {*}[dict get $result $net] [incr index]
     }
@@ -409,10 +485,6 @@ proc haa::array {args} {
             pin $port$number m1 {*}$b [incr index]
         }
     }
-    save $name
-    writeplacement $name "$command [join $args]" $sites $n [list $pitchx $pitchy]
-    writenetlist $name "$command [join $args]" [arrayports $n] [arraylines $cell $sites]
-    return $result
 }
 
 proc haa::arrayports {n} {

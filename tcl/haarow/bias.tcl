@@ -12,7 +12,59 @@
 proc haa::bias {args} {
     variable pins
     set command haa::bias
-    set o [options $command {casc "" weak "" copy "" mirror "" fingers "" name bias} $args]
+    set o [biasoptions $command $args]
+    dict with o {}
+
+    parts {
+        unit pfet_01v8 {*}[unitargs $casc] -name ${name}_casc
+        unit pfet_01v8 {*}[unitargs $weak] -name ${name}_weak
+        unit pfet_01v8 {*}[unitargs $copy] -name ${name}_copy
+        dict for {role nf} $fingers {
+            unit nfet_01v8 -w [dict get $mirror w] -l [dict get $mirror l] -nf $nf -dummy [dict get $mirror dummy] -name ${name}_n$role
+        }
+    }
+    fresh $name
+    set rails {ar 0 vbias 0.7 vcasc 1.4}
+    set column [biascolumn $name]
+    set copied [biascopy $name $column]
+    set qright [expr {[lindex [dict get $copied bbox] 2] + 0.3}]
+
+    # nmos pair, its gates and drains, and the copy's, up to their lines
+    set nmos [biasmirror $name [expr {$qright + 3.5}]]
+    dict with nmos {}
+    set top [expr {max($ntop, [lindex [dict get $copied d] 3])}]
+    set levels [dict create nb [expr {$top + 0.8}] vcasc [expr {$top + 1.6}] iref [expr {$top + 2.4}]]
+    set nbxs [mirrorwires $units $levels $rails]
+    copywires $copied $levels $rails $nbxs $nright
+    set level [dict get $levels iref]
+    set high [expr {max([dict get $column high], $level + 0.25)}]
+
+    # rails
+    set low [dict get $column low]
+    set ports {}
+    dict for {net rx} $rails {
+        rect m2 $rx $low [expr {$rx + 0.32}] $high
+        dict set ports $net [list $rx [expr {$high - 0.4}] [expr {$rx + 0.32}] $high]
+    }
+    dict set ports iref [list [expr {$nright - 0.5}] [expr {$level - 0.15}] $nright [expr {$level + 0.15}]]
+    dict set ports vss $vss
+    dict set ports vdd [dict get $column vdd]
+    dict set ports nmos [list [expr {$nleft - 0.3}] $floor $nright $ntop]
+    dict set ports bbox [list 0 $floor $nright $high]
+    foreach {port layer index} {vdd m1 1 vss m1 2 iref m3 3 vcasc m2 4 ar m2 5} {
+        pin $port $layer {*}[dict get $ports $port] $index
+    }
+    save $name
+    set pins($name) $ports
+
+    writenetlist $name "haa::bias [join $args]" {vdd vss iref vcasc ar} [biaslines $casc $weak $copy $mirror $fingers]
+    return $ports
+}
+
+# The options of haa::bias, checked, with each device's sizes as a dict.
+proc haa::biasoptions {command arguments} {
+    variable largest
+    set o [options $command {casc "" weak "" copy "" mirror "" fingers "" name bias} $arguments]
     set casc [celldevice $command -casc [dict get $o casc] {w "" l "" nf 2 dummy 1}]
     set weak [celldevice $command -weak [dict get $o weak] {w "" l "" nf 1 dummy 0}]
     set copy [celldevice $command -copy [dict get $o copy] {w "" l "" nf 1 dummy 0}]
@@ -25,23 +77,18 @@ proc haa::bias {args} {
     if {[llength $fingers] % 2 != 0 || [lsort [dict keys $fingers]] ne {ref vcasc}} {
         error "$command: -fingers \"$fingers\" must give the fingers of ref and vcasc"
     }
-    variable largest
     dict for {role nf} $fingers {
         count $command "-fingers $role" $nf
         atmost $command "-fingers $role" $nf [dict get $largest nf]
     }
-    set name [dict get $o name]
+    return [dict create casc $casc weak $weak copy $copy mirror $mirror fingers $fingers name [dict get $o name]]
+}
 
-    parts {
-        unit pfet_01v8 {*}[unitargs $casc] -name ${name}_casc
-        unit pfet_01v8 {*}[unitargs $weak] -name ${name}_weak
-        unit pfet_01v8 {*}[unitargs $copy] -name ${name}_copy
-        dict for {role nf} $fingers {
-            unit nfet_01v8 -w [dict get $mirror w] -l [dict get $mirror l] -nf $nf -dummy [dict get $mirror dummy] -name ${name}_n$role
-        }
-    }
-    fresh $name
-    set rails {ar 0 vbias 0.7 vcasc 1.4}
+# The replica cascode and the vcasc diode above it, on the rails. Returns the
+# column's low and high edges, the right edge of its wells with the space
+# they need, the height wy at which the diode stands and its vdd bar.
+proc haa::biascolumn {name} {
+    variable pins
 
     # replica cascode, mirrored so that its gate faces the rails
     set c $pins(${name}_casc)
@@ -77,18 +124,26 @@ proc haa::bias {args} {
     via1 1.56 [snapped [expr {($gy1 + $gy2) / 2.0}]]
     set high $by2
     set cright [expr {max($cright, $bx2 + 0.3)}]
+    return [dict create low $low high $high right $cright wy $wy vdd $vddpin]
+}
 
-    # quarter-current copy beside the column, its source bar level with
-    # that of the vcasc diode and its well 1.27 um clear of theirs
+# The quarter-current copy beside the column, its source bar level with that
+# of the vcasc diode and joined to it, and its well 1.27 um clear of theirs.
+# Returns the placed copy.
+proc haa::biascopy {name column} {
+    variable pins
+    set vddpin [dict get $column vdd]
     set q $pins(${name}_copy)
-    set qx [snapped [expr {$cright + 1.6 - [lindex [dict get $q bbox] 0]}]]
-    set p [place ${name}_copy $qx $wy]
+    set qx [snapped [expr {[dict get $column right] + 1.6 - [lindex [dict get $q bbox] 0]}]]
+    set p [place ${name}_copy $qx [dict get $column wy]]
     rect m1 [lindex $vddpin 0] [lindex $vddpin 1] [lindex [dict get $p s] 2] [lindex $vddpin 3]
-    set copied $p
-    set qright [expr {[lindex [dict get $p bbox] 2] + 0.3}]
+    return $p
+}
 
-    # nmos diode and sink in a row on one vss bar, gates on an nb line above
-    set x [expr {$qright + 3.5}]
+# The nmos sink and diode in a row from X on one vss bar. Returns the placed
+# units by role, the bar (vss), and the row's floor, top, left and right.
+proc haa::biasmirror {name x} {
+    variable pins
     set floor 0
     set units {}
     foreach role {vcasc ref} {
@@ -107,15 +162,17 @@ proc haa::bias {args} {
         rect m1 $bx1 $floor $bx2 $by1
         set ntop [expr {max($ntop, [lindex [dict get $p d] 3])}]
     }
-    set top [expr {max($ntop, [lindex [dict get $copied d] 3])}]
-    set first [dict get $units vcasc]
-    set last [dict get $units ref]
-    set nleft [lindex [dict get $first b] 0]
-    set nright [lindex [dict get $last bbox] 2]
-    rect m1 $nleft $floor $nright [expr {$floor + 0.3}]
-    set vsspin [list $nleft $floor $nright [expr {$floor + 0.3}]]
+    set nleft [lindex [dict get $units vcasc b] 0]
+    set nright [lindex [dict get $units ref bbox] 2]
+    set vss [list $nleft $floor $nright [expr {$floor + 0.3}]]
+    rect m1 {*}$vss
+    return [dict create units $units vss $vss floor $floor ntop $ntop nleft $nleft nright $nright]
+}
 
-    set levels [dict create nb [expr {$top + 0.8}] vcasc [expr {$top + 1.6}] iref [expr {$top + 2.4}]]
+# The nmos gates and the diode's drain up to the nb line, and the sink's
+# drain up to the vcasc line, which runs left to the vcasc rail. Returns
+# where the nb line is fed.
+proc haa::mirrorwires {units levels rails} {
     set nbxs {}
     dict for {role p} $units {
         lassign [centre [dict get $p g]] gx gy
@@ -139,8 +196,12 @@ proc haa::bias {args} {
             via2 [expr {$rx + 0.16}] $level
         }
     }
+    return $nbxs
+}
 
-    # the copy's drain onto the nb line, its gate up to the iref line
+# The copy's drain onto the nb line, which joins NBXS, and its gate up to
+# the iref line, which runs from the vbias rail to NRIGHT.
+proc haa::copywires {copied levels rails nbxs nright} {
     lassign [dict get $copied d] dx1 dy1 dx2 dy2
     set dx [snapped [expr {$dx1 + 0.4}]]
     set dy [snapped [expr {($dy1 + $dy2) / 2.0}]]
@@ -159,25 +220,10 @@ proc haa::bias {args} {
     set rx [dict get $rails vbias]
     via2 [expr {$rx + 0.16}] $level
     rect m3 [expr {$rx - 0.09}] [expr {$level - 0.15}] $nright [expr {$level + 0.15}]
-    set high [expr {max($high, $level + 0.25)}]
+}
 
-    # rails
-    set ports {}
-    dict for {net rx} $rails {
-        rect m2 $rx $low [expr {$rx + 0.32}] $high
-        dict set ports $net [list $rx [expr {$high - 0.4}] [expr {$rx + 0.32}] $high]
-    }
-    dict set ports iref [list [expr {$nright - 0.5}] [expr {$level - 0.15}] $nright [expr {$level + 0.15}]]
-    dict set ports vss $vsspin
-    dict set ports vdd $vddpin
-    dict set ports nmos [list [expr {$nleft - 0.3}] $floor $nright $ntop]
-    dict set ports bbox [list 0 $floor $nright $high]
-    foreach {port layer index} {vdd m1 1 vss m1 2 iref m3 3 vcasc m2 4 ar m2 5} {
-        pin $port $layer {*}[dict get $ports $port] $index
-    }
-    save $name
-    set pins($name) $ports
-
+# The devices of the bias, one line a finger.
+proc haa::biaslines {casc weak copy mirror fingers} {
     set lines {}
     set model sky130_fd_pr__pfet_01v8
     for {set f 1} {$f <= [dict get $casc nf]} {incr f} {
@@ -196,6 +242,5 @@ proc haa::bias {args} {
             lappend lines [fetline M${role}_$f $drain nb vss vss $model [dict get $mirror w] [dict get $mirror l]]
         }
     }
-    writenetlist $name "haa::bias [join $args]" {vdd vss iref vcasc ar} $lines
-    return $ports
+    return $lines
 }

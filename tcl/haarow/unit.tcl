@@ -80,8 +80,45 @@ proc haa::fingers {kind w l nf dummy} {
     set width [expr {2 * $end + $gates * $l + ($gates - 1) * $middle}]
 
     rect $diff 0 0 $width $w
+    lassign [fingercolumns $kind $w $l $gates] columns gatex
 
-    # contact columns and gates
+    # the first active column is a source; sources and drains alternate
+    set first $dummy
+    set last [expr {$dummy + $nf}]
+    lassign [fingerbars $w $columns $first $last $width] sbar dbar
+
+    # A second tap strip on the right keeps every part of a wide diffusion
+    # within the 15 um of a tap that the latch-up rule asks for.
+    set righttap [expr {$width > 12.0}]
+    set rx1 [expr {$width + $tapspace}]
+    set rx2 [expr {$rx1 + $tapwidth}]
+
+    set gpin [fingergate $w $l $gatex $first $last [expr {($righttap ? $rx2 : $width) + $m1space}]]
+    dummygates $l $columns $gatex $dummy
+    set taps [bodytaps $kind $w $width $sbar $dbar $righttap $rx1 $rx2]
+    dict with taps {}
+
+    set well [dict get $kind well]
+    if {$well ne ""} {
+        # a narrow device still needs the well's minimum width of 0.84 um
+        set grow [snapped [expr {max($wellenclose, (0.84 - $w) / 2.0 + 0.005)}]]
+        set wellbox [list [expr {$tx1 - $wellenclose}] [expr {-$grow}] [expr {$wellx2 + $wellenclose}] [expr {$w + $grow}]]
+        rect $well {*}$wellbox
+    }
+    set left [expr {$tx1 - ($well eq "" ? 0 : $wellenclose)}]
+    set right [expr {max([lindex $gpin 2], $wellx2 + ($well eq "" ? 0 : $wellenclose))}]
+    set ports [dict create s $sbar d $dbar g $gpin b $bpin bbox [list $left $ty1 $right [lindex $dbar 3]]]
+    if {$well ne ""} {
+        dict set ports well $wellbox
+    }
+    return $ports
+}
+
+# The gates, and a contact column on li at each end and between each two.
+# Returns the x of the columns and of the gates.
+proc haa::fingercolumns {kind w l gates} {
+    variable rule
+    dict with rule {}
     set columns {}
     set x $diffend
     for {set i 0} {$i <= $gates} {incr i} {
@@ -102,10 +139,16 @@ proc haa::fingers {kind w l nf dummy} {
         rect li $x1 [expr {$cy1 - $liover}] $x2 [expr {$cy2 + $liover}]
         rect [dict get $kind contact] $x1 $cy1 $x2 $cy2
     }
+    return [list $columns $gatex]
+}
 
-    # the first active column is a source; sources and drains alternate
-    set first $dummy
-    set last [expr {$dummy + $nf}]
+# The active columns FIRST to LAST on m1, the sources down to a bar below
+# the diffusion and the drains up to a bar above it. Returns both bars.
+proc haa::fingerbars {w columns first last width} {
+    variable rule
+    dict with rule {}
+    set cy1 $diffend
+    set cy2 [expr {$w - $diffend}]
     set sbar [list 0 [expr {-$barspace - $polypad - $m1space - $m1bar}] $width [expr {-$barspace - $polypad - $m1space}]]
     set dbar [list 0 [expr {$w + $barspace + $polypad + $m1space}] $width [expr {$w + $barspace + $polypad + $m1space + $m1bar}]]
     for {set i $first} {$i <= $last} {incr i} {
@@ -126,8 +169,15 @@ proc haa::fingers {kind w l nf dummy} {
     lset dbar 2 $sx2
     rect m1 {*}$sbar
     rect m1 {*}$dbar
+    return [list $sbar $dbar]
+}
 
-    # active gates join a poly bar above the diffusion
+# The active gates joined by a poly bar above the diffusion, and an li strip
+# along the bar to the gate pin at PADX1, beyond the drain columns. Returns
+# the pin.
+proc haa::fingergate {w l gatex first last padx1} {
+    variable rule
+    dict with rule {}
     set gx1 [expr {[lindex $gatex $first] - $polyenclose}]
     set gx2 [expr {[lindex $gatex [expr {$last - 1}]] + $l + $polyenclose}]
     set py1 [expr {$w + $barspace}]
@@ -138,21 +188,23 @@ proc haa::fingers {kind w l nf dummy} {
         set cx1 [snapped [expr {$x1 + ($l - $contact) / 2.0}]]
         rect pc $cx1 [expr {$py1 + $polyenclose}] [expr {$cx1 + $contact}] [expr {$py2 - $polyenclose}]
     }
-    # A second tap strip on the right keeps every part of a wide diffusion
-    # within the 15 um of a tap that the latch-up rule asks for.
-    set righttap [expr {$width > 12.0}]
-    set rx1 [expr {$width + $tapspace}]
-    set rx2 [expr {$rx1 + $tapwidth}]
 
-    # gate pin at the right end, beyond the drain columns
-    set padx1 [expr {($righttap ? $rx2 : $width) + $m1space}]
+    # gate pin
     set padx2 [expr {$padx1 + $contact + 2 * $m1over}]
     rect li $gx1 $py1 [expr {$padx2 - $m1over}] $py2
     rect m1c [expr {$padx1 + $m1over}] [expr {$py1 + $polyenclose}] [expr {$padx2 - $m1over}] [expr {$py2 - $polyenclose}]
     set gpin [list $padx1 [expr {$py1 - 0.04}] $padx2 [expr {$py2 + 0.04}]]
     rect m1 {*}$gpin
+    return $gpin
+}
 
-    # dummies: gate tied through a poly pad below to both neighbouring columns
+# The DUMMY gates at each end, each tied through a poly pad below the
+# diffusion to both neighbouring columns.
+proc haa::dummygates {l columns gatex dummy} {
+    variable rule
+    dict with rule {}
+    set gates [llength $gatex]
+    set cy1 $diffend
     set dummies {}
     for {set i 0} {$i < $dummy} {incr i} {
         lappend dummies $i [expr {$gates - 1 - $i}]
@@ -177,6 +229,7 @@ proc haa::fingers {kind w l nf dummy} {
         rect li $left $qy1 [expr {$left + $contact}] $cy1
         rect li [expr {$right - $contact}] $qy1 $right $cy1
     }
+
     # pads of neighbouring short dummies sit closer than the poly spacing
     # (poly.2), so they are joined
     set pads [lsort -real -index 0 $pads]
@@ -185,8 +238,17 @@ proc haa::fingers {kind w l nf dummy} {
             rect poly [lindex $a 1] $qy1 [lindex $b 0] $qy2
         }
     }
+}
 
-    # body tap strip on the left
+# The body tap strip on the left, and with RIGHTTAP a second one from RX1 to
+# RX2, joined to the first by a bar under the source bar. Returns the body
+# pin bpin, its lower edge ty1, the strip's left edge tx1 and the right edge
+# wellx2 that the well must cover.
+proc haa::bodytaps {kind w width sbar dbar righttap rx1 rx2} {
+    variable rule
+    dict with rule {}
+    set cy1 $diffend
+    set cy2 [expr {$w - $diffend}]
     set tx2 [expr {-$tapspace}]
     set tx1 [expr {$tx2 - $tapwidth}]
     set ty1 [lindex $sbar 1]
@@ -212,21 +274,7 @@ proc haa::fingers {kind w l nf dummy} {
         rect m1 [lindex $bpin 0] $ty1 [expr {$kx1 + $contact + $m1over}] [expr {$ty1 + $m1bar}]
         set wellx2 $rx2
     }
-
-    set well [dict get $kind well]
-    if {$well ne ""} {
-        # a narrow device still needs the well's minimum width of 0.84 um
-        set grow [snapped [expr {max($wellenclose, (0.84 - $w) / 2.0 + 0.005)}]]
-        set wellbox [list [expr {$tx1 - $wellenclose}] [expr {-$grow}] [expr {$wellx2 + $wellenclose}] [expr {$w + $grow}]]
-        rect $well {*}$wellbox
-    }
-    set left [expr {$tx1 - ($well eq "" ? 0 : $wellenclose)}]
-    set right [expr {max([lindex $gpin 2], $wellx2 + ($well eq "" ? 0 : $wellenclose))}]
-    set ports [dict create s $sbar d $dbar g $gpin b $bpin bbox [list $left $ty1 $right [lindex $dbar 3]]]
-    if {$well ne ""} {
-        dict set ports well $wellbox
-    }
-    return $ports
+    return [dict create bpin $bpin ty1 $ty1 tx1 $tx1 wellx2 $wellx2]
 }
 
 # The pnp is a fixed device: the kit models a few emitter sizes, each a device

@@ -420,7 +420,6 @@ proc haa::checkplacement {cell tablefile} {
     set sites [dict get $table sites]
     set rows [dict get $table rows]
     set columns [dict get $table columns]
-    set failures {}
 
     # quarters onto the grid, rows from the bottom and columns from the left
     set quarters [pfets $devices [dict get $checklengths quarter]]
@@ -429,6 +428,33 @@ proc haa::checkplacement {cell tablefile} {
     if {[llength $xs] != $columns || [llength $ys] != $rows} {
         return [list "the [llength $quarters] quarters (pfets of L [dict get $checklengths quarter] um) stand in [llength $ys] rows and [llength $xs] columns, the table gives $rows and $columns"]
     }
+    lassign [sitequarters $sites $quarters $xs $ys] at failures
+
+    # dummies wholly on vdd, and each quarter's drain node
+    lassign [quarterdrains $sites $at] drains found
+    lappend failures {*}$found
+    set groups [quartergroups $sites]
+    set nodes [drainnodes $groups $drains]
+    lappend failures {*}[drainfailures $sites $groups $drains $nodes]
+
+    # the replica's cascode, then each cell's head
+    set cascodes [pfets $devices [dict get $checklengths cascode]]
+    set switches [pfets $devices [dict get $checklengths switch]]
+    lassign [replicacascode $cascodes $nodes] vbias vcasc found
+    lappend failures {*}$found
+    lappend failures {*}[headfailures [dict get $table cells] $nodes $cascodes $switches $vcasc]
+
+    # every quarter's gate on vbias
+    if {$vbias ne ""} {
+        lappend failures {*}[gatefailures $sites $at $vbias]
+    }
+    return $failures
+}
+
+# The quarter on each site of the table, keyed by "row column", with the
+# quarters' devices sorted into rows YS and columns XS. Returns it and one
+# message for each site with no quarter or more than one.
+proc haa::sitequarters {sites quarters xs ys} {
     set found [dict create]
     foreach device $quarters {
         set row [lsearch -exact -integer $ys [dict get $device y]]
@@ -436,6 +462,7 @@ proc haa::checkplacement {cell tablefile} {
         dict lappend found "$row $column" $device
     }
     set at [dict create]
+    set failures {}
     dict for {site kind} $sites {
         lassign $site row column
         set where "row $row column $column ([sitename $kind])"
@@ -450,9 +477,15 @@ proc haa::checkplacement {cell tablefile} {
         }
         dict set at $site [lindex $held 0]
     }
+    return [list $at $failures]
+}
 
-    # dummies wholly on vdd; a quarter's drain is its diffusion off vdd
+# The drain of each quarter, its diffusion off vdd, keyed by "row column".
+# Returns it and one message for each dummy not wholly on vdd and each
+# quarter with neither or both diffusions on vdd.
+proc haa::quarterdrains {sites at} {
     set drains [dict create]
+    set failures {}
     dict for {site kind} $sites {
         if {![dict exists $at $site]} continue
         set device [dict get $at $site]
@@ -478,8 +511,12 @@ proc haa::checkplacement {cell tablefile} {
             default { dict set drains $site [lindex [lsearch -all -inline -not -exact $diffusion vdd] 0] }
         }
     }
+    return [list $drains $failures]
+}
 
-    # each cell's drain node, as most of its quarters have it
+# The sites of each cell's quarters, keyed by the cell's number, and those
+# of the replica, keyed by replica.
+proc haa::quartergroups {sites} {
     set groups [dict create]
     dict for {site kind} $sites {
         lassign $kind what number quarter
@@ -489,6 +526,11 @@ proc haa::checkplacement {cell tablefile} {
             dict lappend groups replica $site
         }
     }
+    return $groups
+}
+
+# The drain node of each group, as most of its quarters have it.
+proc haa::drainnodes {groups drains} {
     set nodes [dict create]
     dict for {group members} $groups {
         set count [dict create]
@@ -507,6 +549,13 @@ proc haa::checkplacement {cell tablefile} {
             dict set nodes $group $best
         }
     }
+    return $nodes
+}
+
+# One message for each drain node that two groups share and each quarter
+# whose drain is off the node of its group.
+proc haa::drainfailures {sites groups drains nodes} {
+    set failures {}
     set owner [dict create]
     dict for {group node} $nodes {
         set label [expr {$group eq "replica" ? "the replica" : "cell $group"}]
@@ -527,12 +576,16 @@ proc haa::checkplacement {cell tablefile} {
             lappend failures "row $row column $column ([sitename [dict get $sites $site]]): drain on $other, not on that of $label"
         }
     }
+    return $failures
+}
 
-    # the replica's cascode, from its drain node to the quarters' gate
-    set cascodes [pfets $devices [dict get $checklengths cascode]]
-    set switches [pfets $devices [dict get $checklengths switch]]
+# The replica's cascode, from its drain node to the quarters' gate. Returns
+# the quarters' gate node vbias and the cascode's gate vcasc, both empty
+# when no single cascode is found, and the failures.
+proc haa::replicacascode {cascodes nodes} {
     set vbias ""
     set vcasc ""
+    set failures {}
     if {[dict exists $nodes replica]} {
         set replica [onnode $cascodes [dict get $nodes replica]]
         set far [lsort -unique [lmap pair $replica {lindex $pair 1}]]
@@ -545,9 +598,14 @@ proc haa::checkplacement {cell tablefile} {
             set vcasc [dict get [lindex $replica 0 0] gate]
         }
     }
+    return [list $vbias $vcasc $failures]
+}
 
-    # each cell's head: its cascode, then a switch pair on d and db
-    foreach number [dict get $table cells] {
+# One message for each cell of CELLS whose head is not a cascode on its
+# drain node, gated by VCASC, and then a switch pair on d and db.
+proc haa::headfailures {cells nodes cascodes switches vcasc} {
+    set failures {}
+    foreach number $cells {
         if {![dict exists $nodes $number]} continue
         set node [dict get $nodes $number]
         set cascode [onnode $cascodes $node]
@@ -570,16 +628,18 @@ proc haa::checkplacement {cell tablefile} {
             lappend failures "cell $number: the switches on its cascode are driven by [expr {[llength $gates] ? [join $gates {, }] : "nothing"}], not by d$number and db$number"
         }
     }
+    return $failures
+}
 
-    # every quarter's gate on vbias
-    if {$vbias ne ""} {
-        dict for {site kind} $sites {
-            if {[lindex $kind 0] eq "dummy" || ![dict exists $at $site]} continue
-            set gate [dict get $at $site gate]
-            if {$gate ne $vbias} {
-                lassign $site row column
-                lappend failures "row $row column $column ([sitename $kind]): gate on $gate, not on the replica cascode's drain"
-            }
+# One message for each quarter whose gate is off VBIAS.
+proc haa::gatefailures {sites at vbias} {
+    set failures {}
+    dict for {site kind} $sites {
+        if {[lindex $kind 0] eq "dummy" || ![dict exists $at $site]} continue
+        set gate [dict get $at $site gate]
+        if {$gate ne $vbias} {
+            lassign $site row column
+            lappend failures "row $row column $column ([sitename $kind]): gate on $gate, not on the replica cascode's drain"
         }
     }
     return $failures

@@ -63,63 +63,17 @@ proc haa::readplacement {path {command haa::checkplacement}} {
             if {$sequence ne ""} {
                 error "$command: $where: a second sequence line"
             }
-            set sequence [lmap value [lrange $line 1 end] {
-                if {![regexp {^[0-9]+$} $value] || [scan $value %d] < 1} {
-                    error "$command: $where: \"$value\" in the sequence is not a cell number"
-                }
-                scan $value %d
-            }]
-            if {[llength $sequence] == 0} {
-                error "$command: $where: the sequence names no cell"
-            }
+            set sequence [sequenceline $command $where $line]
             continue
         }
         if {[lindex $line 0] eq "pitch"} {
             if {$pitch ne ""} {
                 error "$command: $where: a second pitch line"
             }
-            set pitch [lrange $line 1 end]
-            if {[llength $pitch] != 2 || ![string is double -strict [lindex $pitch 0]]
-                    || ![string is double -strict [lindex $pitch 1]]
-                    || [lindex $pitch 0] <= 0 || [lindex $pitch 1] <= 0} {
-                error "$command: $where: \"$line\" is not a column and a row pitch in um"
-            }
+            set pitch [pitchline $command $where $line]
             continue
         }
-        if {[llength $line] != 5} {
-            error "$command: $where: \"$line\" is not kind, cell, quarter, row and column"
-        }
-        lassign $line kind cell quarter row column
-        foreach {name value} [list row $row column $column] {
-            if {![regexp {^[0-9]+$} $value]} {
-                error "$command: $where: $name \"$value\" is not a whole number"
-            }
-        }
-        scan $row %d row
-        scan $column %d column
-        switch -- $kind {
-            cell {
-                if {![regexp {^[0-9]+$} $cell] || [scan $cell %d] < 1} {
-                    error "$command: $where: cell \"$cell\" is not a cell number"
-                }
-                scan $cell %d cell
-            }
-            replica - dummy {
-                if {$cell ne "-"} {
-                    error "$command: $where: a $kind site names cell \"$cell\""
-                }
-            }
-            default {
-                error "$command: $where: \"$kind\" is not cell, replica or dummy"
-            }
-        }
-        if {$kind eq "dummy"} {
-            if {$quarter ne "-"} {
-                error "$command: $where: a dummy site names quarter \"$quarter\""
-            }
-        } elseif {$quarter ni {1 2 3 4}} {
-            error "$command: $where: quarter \"$quarter\" is not 1, 2, 3 or 4"
-        }
+        lassign [siteline $command $where $line] kind cell quarter row column
         if {[dict exists $sites "$row $column"]} {
             error "$command: $where: row $row column $column is listed twice"
         }
@@ -132,7 +86,79 @@ proc haa::readplacement {path {command haa::checkplacement}} {
             dict set quarters $key $quarter "$row $column"
         }
     }
+    lassign [checktable $command $path $sites $quarters $sequence $pitch] cells rows columns
+    return [dict create sites $sites cells $cells rows $rows columns $columns sequence $sequence pitch $pitch]
+}
 
+# The cell numbers of a sequence line.
+proc haa::sequenceline {command where line} {
+    set sequence [lmap value [lrange $line 1 end] {
+        if {![regexp {^[0-9]+$} $value] || [scan $value %d] < 1} {
+            error "$command: $where: \"$value\" in the sequence is not a cell number"
+        }
+        scan $value %d
+    }]
+    if {[llength $sequence] == 0} {
+        error "$command: $where: the sequence names no cell"
+    }
+    return $sequence
+}
+
+# The column and row pitch of a pitch line.
+proc haa::pitchline {command where line} {
+    set pitch [lrange $line 1 end]
+    if {[llength $pitch] != 2 || ![string is double -strict [lindex $pitch 0]]
+            || ![string is double -strict [lindex $pitch 1]]
+            || [lindex $pitch 0] <= 0 || [lindex $pitch 1] <= 0} {
+        error "$command: $where: \"$line\" is not a column and a row pitch in um"
+    }
+    return $pitch
+}
+
+# The kind, cell, quarter, row and column of a site line, each number read
+# as a decimal.
+proc haa::siteline {command where line} {
+    if {[llength $line] != 5} {
+        error "$command: $where: \"$line\" is not kind, cell, quarter, row and column"
+    }
+    lassign $line kind cell quarter row column
+    foreach {name value} [list row $row column $column] {
+        if {![regexp {^[0-9]+$} $value]} {
+            error "$command: $where: $name \"$value\" is not a whole number"
+        }
+    }
+    scan $row %d row
+    scan $column %d column
+    switch -- $kind {
+        cell {
+            if {![regexp {^[0-9]+$} $cell] || [scan $cell %d] < 1} {
+                error "$command: $where: cell \"$cell\" is not a cell number"
+            }
+            scan $cell %d cell
+        }
+        replica - dummy {
+            if {$cell ne "-"} {
+                error "$command: $where: a $kind site names cell \"$cell\""
+            }
+        }
+        default {
+            error "$command: $where: \"$kind\" is not cell, replica or dummy"
+        }
+    }
+    if {$kind eq "dummy"} {
+        if {$quarter ne "-"} {
+            error "$command: $where: a dummy site names quarter \"$quarter\""
+        }
+    } elseif {$quarter ni {1 2 3 4}} {
+        error "$command: $where: quarter \"$quarter\" is not 1, 2, 3 or 4"
+    }
+    return [list $kind $cell $quarter $row $column]
+}
+
+# Stop unless the table fills its grid, numbers its cells from 1 with four
+# quarters each and four for the replica, and has a sequence of its cells
+# and a pitch. Returns the cells, rows and columns.
+proc haa::checktable {command path sites quarters sequence pitch} {
     if {[dict size $sites] == 0} {
         error "$command: the placement table \"$path\" lists no site"
     }
@@ -168,7 +194,7 @@ proc haa::readplacement {path {command haa::checkplacement}} {
     if {$pitch eq ""} {
         error "$command: the placement table \"$path\" has no pitch line"
     }
-    return [dict create sites $sites cells $cells rows $rows columns $columns sequence $sequence pitch $pitch]
+    return [list $cells $rows $columns]
 }
 
 proc haa::sitename {site} {
