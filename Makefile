@@ -19,7 +19,7 @@ help:
 	@echo "make ring-check      the rings and the quarter placement of dac16 against tests/cases and cells/"
 	@echo "make sim CORNER=ss   every bench at one corner on the extracted netlists"
 	@echo "make gradient-study  the inl bench on dac16 and dac16_linear at every corner, and the tables of doc/study_gradient.rst"
-	@echo "make snr-study       the snr bench at every corner, and the table and spectrum of doc/study_snr.rst"
+	@echo "make snr-study       the snr bench at every corner, 200 drawn cell sets, and the tables and spectrum of doc/study_snr.rst"
 	@echo "make mc N=40         the Monte Carlo bench with N fixed-seed samples at every corner and temperature, and its report in build/mc"
 	@echo "make mc-long N=500   N samples at tt and three temperatures, outside CI, and the report doc/mc_long.rst with doc/mc_long.png"
 	@echo "make views           copy freshly written netlists (dac16, ota, isink) and placement tables into cells/, and the LEF of dac16 into lef/"
@@ -95,7 +95,8 @@ snr-study: dac16 build/venv/bin/python
 	tclsh doc/snr_tables.tcl build/signoff/dac16.sim.snr "make snr-study of $$(date +%F)" > build/study_snr_tables.rst
 	build/venv/bin/python doc/snr_spectrum.py build/signoff/dac16.sim.snr/spec/snr/tt build/study_snr.png \
 		"make snr-study of $$(date +%F)"
-	mv build/study_snr_tables.rst build/study_snr.png doc/
+	tclsh doc/snr_draws.tcl build/signoff/dac16.sim.snr doc/mc_long.rst "make snr-study of $$(date +%F)" > build/study_snr_draws.rst
+	mv build/study_snr_tables.rst build/study_snr_draws.rst build/study_snr.png doc/
 
 mc: dac16
 	signoff sim $(CONFIG) mc --samples $(N) --corner tt,ss,ff --at temp=-40,27,85

@@ -77,8 +77,9 @@ Findings
      - tcltest loop-dwa-full, loop-barrel-full, loop-dwa-three,
        loop-shaper-chosen, loop-shaper-osr8 and loop-eq1-textbook; the snr
        bench gives 57.37 dB against 58.00 dB at every corner (gap 0.63 dB).
-       The plan's clips just above an amplitude of 0.75 do not happen: the
-       shaper first clips at 0.89, and loop-shaper-above is a listed miss.
+       The clips expected just above an amplitude of 0.75 do not happen.
+       The shaper first clips at 0.876194 (tcltest loop-shaper-last-clean
+       and loop-shaper-first-clip), and loop-shaper-above is a listed miss.
    * - 6
      - A ring check that looks for the rings it finds passes with the ntap
        ring deleted.

@@ -33,7 +33,7 @@ foreach corner {tt ss ff} {
         [value $values snr_normal_db] [value $values snr_barrel_db] [value $values snr_db] \
         [value $values snr_mc_normal_db] [value $values snr_mc_barrel_db] [value $values snr_mc_dwa_db] \
         [value $values snr_ideal_db] [value $values snr_eq1_db] [value $values snr_gap_db] \
-        [value $values sigma_mc_pct %.3f] [value $values snr_eq1_eq7_db]]
+        [value $values sigma_extracted_pct %.4f] [value $values sigma_mc_pct %.3f] [value $values snr_eq1_eq7_db]]
 }
 
 puts ".. Written by doc/snr_tables.tcl from the logs of $name; not edited by hand."
@@ -41,7 +41,7 @@ puts ""
 puts ".. list-table:: SNR in dB of the loop with the currents of ``dac16`` ($name)"
 puts "   :header-rows: 1"
 puts ""
-set header {Corner "Normal" "Barrel shift" "DWA" "Normal, MC" "Barrel shift, MC" "DWA, MC" "Equal cells" "Eq. 1" "Gap, DWA" "MC sigma (%)" "Eq. 1 with eq. 7, MC"}
+set header {Corner "Normal" "Barrel shift" "DWA" "Normal, MC" "Barrel shift, MC" "DWA, MC" "Equal cells" "Eq. 1" "Gap, DWA" "Extracted sigma (%)" "MC sigma (%)" "Eq. 1 with eq. 7, MC"}
 foreach row [linsert $rows 0 $header] {
     set first 1
     foreach cell $row {

@@ -1,6 +1,6 @@
-.. Written by doc/snr_tables.tcl from the logs of make snr-study of 2026-12-23; not edited by hand.
+.. Written by doc/snr_tables.tcl from the logs of make snr-study of 2026-12-24; not edited by hand.
 
-.. list-table:: SNR in dB of the loop with the currents of ``dac16`` (make snr-study of 2026-12-23)
+.. list-table:: SNR in dB of the loop with the currents of ``dac16`` (make snr-study of 2026-12-24)
    :header-rows: 1
 
    * - Corner
@@ -13,6 +13,7 @@
      - Equal cells
      - Eq. 1
      - Gap, DWA
+     - Extracted sigma (%)
      - MC sigma (%)
      - Eq. 1 with eq. 7, MC
    * - tt
@@ -25,6 +26,7 @@
      - 57.37
      - 58.00
      - 0.63
+     - 0.0121
      - 0.449
      - 43.86
    * - ss
@@ -37,6 +39,7 @@
      - 57.37
      - 58.00
      - 0.63
+     - 0.0119
      - 0.445
      - 43.94
    * - ff
@@ -49,5 +52,6 @@
      - 57.37
      - 58.00
      - 0.63
+     - 0.0122
      - 0.454
      - 43.78

@@ -92,6 +92,14 @@ miss loop-shaper-above {clips just above an amplitude of 0.75} -body {
     expr {[lindex [haa::shaper loop [haa::sine 32768 127 0.76 17 16] 16 17] 1] > 0}
 } -result 1
 
+test loop-shaper-last-clean {no clips at 0.876193, the last amplitude of the search below the first clip} -body {
+    lindex [haa::shaper loop [haa::sine 32768 127 0.876193 17 16] 16 17] 1
+} -result 0
+
+test loop-shaper-first-clip {the first clip of the search, one word at 0.876194} -body {
+    lindex [haa::shaper loop [haa::sine 32768 127 0.876194 17 16] 16 17] 1
+} -result 1
+
 test loop-shaper-garbled {a word that is not an integer stops} -body {
     haa::shaper loop {524288 524288.5} 16 17
 } -returnCodes error -result {loop: the input word "524288.5" is not an integer}
@@ -150,6 +158,21 @@ test loop-eq7 {equation 7 by hand: 0.4 % at a mean code of 8} -body {
     format %.2f [haa::eq7 loop 0.004 17 0.69 8]
 } -result [format %.2f [expr {10 * log10((0.69 ** 2 / 8) / ((0.004 / (2 * sqrt(17))) ** 2 * 8))}]]
 
+test loop-eq7-forms {a full scale of 16 cells gains 5.76 dB, the endpoint form 3.01 dB more} -body {
+    set printed [haa::eq7 loop 0.004 17 0.69 8]
+    set fullscale [haa::eq7 loop 0.004 17 0.69 8 fullscale]
+    set endpoint [haa::eq7 loop 0.004 17 0.69 8 endpoint]
+    list [format %.2f [expr {$fullscale - $printed}]] [format %.2f [expr {$endpoint - $fullscale}]]
+} -result [list [format %.2f [expr {20 * log10(16 / (2 * sqrt(17)))}]] 3.01]
+
+test loop-eq7-endpoint-loss {equation 7 without the gain error at 0.354 % costs a loop of 57.37 dB 4.44 dB} -body {
+    format %.2f [haa::addedloss 57.37 [haa::eq7 loop 0.00354 17 0.693 8 endpoint]]
+} -result [format %.2f [expr {10 * log10(1 + 10 ** ((57.37 - 10 * log10((0.693 ** 2 / 8) / (0.5 * (0.00354 / 16) ** 2 * 8))) / 10))}]]
+
+test loop-eq7-form {an unknown form of equation 7 stops} -body {
+    haa::eq7 loop 0.004 17 0.69 8 textbook
+} -returnCodes error -result {loop: "textbook" is not printed, fullscale or endpoint}
+
 test loop-combined {two equal SNRs lose 3 dB} -body {
     format %.2f [haa::combined 50 50]
 } -result 46.99
@@ -172,3 +195,112 @@ test loop-currents-garbled {a garbled current stops} -body {
 test loop-currents-short {a file without a cell stops} -body {
     haa::readcurrents loop [file join $cases currents_short.txt] $sixteen
 } -returnCodes error -match glob -result {*gives no current for cell 9}
+
+# drawn cells
+
+proc squares {count} {
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend result [expr {$k * $k}]
+    }
+    return $result
+}
+
+test loop-percentile-rising {5 and 95 % points of 31 rising squares lie halfway between two values} -body {
+    set values [squares 31]
+    list [format %.4f [haa::percentile loop $values 5]] [format %.4f [haa::percentile loop $values 95]]
+} -result {2.5000 812.5000}
+
+test loop-percentile-falling {the same squares in falling order give the same points} -body {
+    set values [lreverse [squares 31]]
+    list [format %.4f [haa::percentile loop $values 5]] [format %.4f [haa::percentile loop $values 95]]
+} -result {2.5000 812.5000}
+
+test loop-percentile-shortest {21 values give the second least and the second greatest} -body {
+    set values [lreverse [squares 21]]
+    list [format %.4f [haa::percentile loop $values 5]] [format %.4f [haa::percentile loop $values 95]]
+} -result {1.0000 361.0000}
+
+test loop-percentile-short {20 values are too few for a 5 % point} -body {
+    haa::percentile loop [squares 20] 5
+} -returnCodes error -result {loop: 20 values give no 5 % point}
+
+test loop-percentile-short-high {20 values are too few for a 95 % point} -body {
+    haa::percentile loop [squares 20] 95
+} -returnCodes error -result {loop: 20 values give no 95 % point}
+
+test loop-percentile-garbled {a value that is not a number stops} -body {
+    haa::percentile loop [lreplace [squares 31] 7 7 4x9] 5
+} -returnCodes error -result {loop: "4x9" is not a number}
+
+test loop-losses {losses against the reference, their mean, its error, points and the greatest} -body {
+    set losses [haa::losses loop 60.0 [lmap value [squares 31] {expr {60.0 - $value / 100.0}}]]
+    list [format %.3f [lindex [dict get $losses losses] 3]] [format %.3f [dict get $losses mean]] \
+        [format %.4f [dict get $losses error]] [format %.4f [dict get $losses low]] \
+        [format %.4f [dict get $losses high]] [format %.2f [dict get $losses worst]]
+} -result [list 0.090 [format %.3f [expr {[tcl::mathop::+ {*}[squares 31]] / 3100.0}]] \
+    [format %.4f [expr {[haa::sigma loop [lmap value [squares 31] {expr {$value / 100.0}}]] / sqrt(31)}]] 0.0250 8.1250 9.00]
+
+test loop-losses-falling {the greatest loss is found with the SNRs in either order} -body {
+    set snrs [lmap value [squares 31] {expr {60.0 - $value / 100.0}}]
+    list [dict get [haa::losses loop 60.0 $snrs] worst] [dict get [haa::losses loop 60.0 [lreverse $snrs]] worst]
+} -result {9.0 9.0}
+
+test loop-losses-one {one SNR gives no spread} -body {
+    haa::losses loop 60.0 {59.0}
+} -returnCodes error -result {loop: 1 SNRs give no spread of losses}
+
+test loop-draws-sigma {200 sets of 16 cells hold a sigma of 0.354 % within three of its standard errors} -body {
+    set weights [haa::readcurrents loop [file join $cases currents_16.txt] $sixteen]
+    set drawn [haa::drawcells loop $weights 0.00354 200 1]
+    set ratio [expr {[haa::drawnsigma loop $weights $drawn] / 0.00354}]
+    expr {abs($ratio - 1) < 3 / sqrt(2 * 200 * 15)}
+} -result 1
+
+test loop-draws-seed {the same seed gives the same sets, another seed others} -body {
+    set weights [lrepeat 16 1.0]
+    set first [haa::drawcells loop $weights 0.01 3 7]
+    list [expr {[haa::drawcells loop $weights 0.01 3 7] eq $first}] [expr {[haa::drawcells loop $weights 0.01 3 8] eq $first}]
+} -result {1 0}
+
+test loop-draws-sigma-zero {a sigma of 0 stops} -body {
+    haa::drawcells loop [lrepeat 16 1.0] 0 200 1
+} -returnCodes error -result {loop: 200 draws at a sigma of 0 give no spread}
+
+test loop-draws-gaussian {Box-Muller values have a mean near 0 and a sigma near 1} -body {
+    expr {srand(3)}
+    set values [haa::gaussians 4000]
+    set mean [expr {[tcl::mathop::+ {*}$values] / 4000.0}]
+    list [expr {abs($mean) < 3 / sqrt(4000)}] [expr {abs([haa::sigma loop $values] - 1) < 3 / sqrt(8000)}]
+} -result {1 1}
+
+test loop-cellspectra {the cell spectra give the SNR of the whole record} -body {
+    set codes [lindex [haa::shaper loop [haa::sine 512 5 0.69 17 16] 16 17] 0]
+    set weights [lmap value [haa::gaussians 16] {expr {1.0 + 0.05 * $value}}]
+    set result {}
+    foreach kind {normal barrel dwa} {
+        set selections [haa::selections loop $kind $codes 16]
+        set direct [haa::snr loop [haa::powers loop [haa::output $selections $weights]] 5 28]
+        set spread [haa::drawsnr loop [haa::cellspectra loop $selections 16 28] $weights 5]
+        lappend result [expr {abs($direct - $spread) < 1e-9}]
+    }
+    set result
+} -setup {
+    expr {srand(5)}
+} -result {1 1 1}
+
+test loop-drawsnr-count {15 currents for 16 cell spectra stop} -body {
+    set selections [haa::selections loop normal [lrepeat 64 8] 16]
+    haa::drawsnr loop [haa::cellspectra loop $selections 16 8] [lrepeat 15 1.0] 3
+} -returnCodes error -result {loop: 15 currents for 16 cells}
+
+test loop-draws-study-garbled {the study stops on a garbled current file} -body {
+    set run [file join [tcltest::temporaryDirectory] snr_garbled]
+    foreach corner {tt ss ff} {
+        file mkdir [file join $run spec snr $corner]
+        file copy -force [file join $cases currents_16.txt] [file join $run spec snr $corner currents_extracted.txt]
+        write_text [file join $run spec snr $corner command.log] "snr_normal_db = 57.3728\nsnr_barrel_db = 57.3722\nsnr_db = 57.3727\n"
+    }
+    file copy -force [file join $cases currents_garbled.txt] [file join $run spec snr ss currents_extracted.txt]
+    list [catch {exec tclsh [file join $root doc snr_draws.tcl] $run [file join $cases mc_report.rst] test} message] $message
+} -match glob -result {1 {snr_draws: ss: *line 6: "10.0e-6u" is not a current*}}

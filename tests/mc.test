@@ -81,3 +81,29 @@ test mc-lawcheck-under {1 / 1.34 times the law stops} -body {
 test mc-lawcheck-double {a factor of 2 stops} -body {
     haa::lawcheck mc 0.8 0.4 1.33
 } -returnCodes error -match glob -result {*2.000 times the kit's law*}
+
+# the report that the SNR study reads
+
+test mc-report {the pooled sigma, samples and run of one point} -body {
+    haa::readmcreport mc [file join $cases mc_report.rst] "tt, 27 C"
+} -result {0.352 8 {make mc-long N=8 of test, tt at -40,27 C}}
+
+test mc-report-other {the other point of the same report} -body {
+    lindex [haa::readmcreport mc [file join $cases mc_report.rst] "tt, -40 C"] 0
+} -result 0.401
+
+test mc-report-point {a point that the report lacks stops} -body {
+    haa::readmcreport mc [file join $cases mc_report.rst] "ss, 27 C"
+} -returnCodes error -match glob -result {*has no point "ss, 27 C"}
+
+test mc-report-garbled {a letter in the sigma stops} -body {
+    haa::readmcreport mc [file join $cases mc_report_garbled.rst] "tt, 27 C"
+} -returnCodes error -match glob -result {*line 14: "8" samples and "0.3S2" % are no count and sigma}
+
+test mc-report-short {a row with a cell missing stops} -body {
+    haa::readmcreport mc [file join $cases mc_report_short.rst] "tt, 27 C"
+} -returnCodes error -match glob -result {*line 10: 3 cells under 4 headings}
+
+test mc-report-missing {a missing report stops} -body {
+    haa::readmcreport mc [file join $cases no_such.rst] "tt, 27 C"
+} -returnCodes error -match glob -result {mc: no Monte Carlo report *no_such.rst"}

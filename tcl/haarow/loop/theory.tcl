@@ -25,12 +25,21 @@ proc haa::solveeq1 {command target levels order limit} {
 
 # Equation 7: the SNR in dB that a cell sigma SIGMA (a fraction) leaves for a
 # sine of AMPLITUDE on LEVELS levels, with the error of equation 7 taken at
-# the mean code MEAN and all of it in the band.
-proc haa::eq7 {command sigma levels amplitude mean} {
+# the mean code MEAN and all of it in the band. FORM "printed" divides by
+# 2 root nl as the paper does, "fullscale" by the LEVELS - 1 cells of the full
+# scale instead, and "endpoint" also halves the variance, because the
+# endpoint INL of a random walk at mid-scale keeps half the variance of the
+# walk and the rest is gain error.
+proc haa::eq7 {command sigma levels amplitude mean {form printed}} {
     if {$sigma <= 0 || $mean <= 0} {
         error "$command: a sigma of $sigma at a mean code of $mean gives no error"
     }
-    set error [expr {($sigma / (2.0 * sqrt($levels))) ** 2 * $mean}]
+    switch -- $form {
+        printed { set error [expr {($sigma / (2.0 * sqrt($levels))) ** 2 * $mean}] }
+        fullscale { set error [expr {($sigma / ($levels - 1.0)) ** 2 * $mean}] }
+        endpoint { set error [expr {0.5 * ($sigma / ($levels - 1.0)) ** 2 * $mean}] }
+        default { error "$command: \"$form\" is not printed, fullscale or endpoint" }
+    }
     set signal [expr {$amplitude ** 2 / 8.0}]
     return [expr {10.0 * log10($signal / $error)}]
 }
@@ -38,4 +47,10 @@ proc haa::eq7 {command sigma levels amplitude mean} {
 # Two SNRs in dB of independent errors, combined.
 proc haa::combined {first second} {
     return [expr {-10.0 * log10(10.0 ** (-$first / 10.0) + 10.0 ** (-$second / 10.0))}]
+}
+
+# The loss in dB of a loop of SNR when an independent error of SNR ADDED
+# joins its noise.
+proc haa::addedloss {snr added} {
+    return [expr {$snr - [combined $snr $added]}]
 }

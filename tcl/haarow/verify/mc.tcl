@@ -122,3 +122,56 @@ proc haa::lawcheck {command measured law band} {
     }
     return $ratio
 }
+
+# The pooled sigma in percent of POINT ("tt, 27 C") in the Monte Carlo report
+# PATH that doc/mc_report.tcl writes, with the point's sample count and the
+# run that the table's title names. Returns {sigma samples run}.
+proc haa::readmcreport {command path point} {
+    set run ""
+    set rows {}
+    foreach {number line} [readlines $command "Monte Carlo report" $path] {
+        if {[regexp {^\.\. list-table::.*\(([^()]+)\)$} $line -> name]} {
+            set run $name
+        } elseif {[regexp {^\* - (.*)$} $line -> cell]} {
+            lappend rows [list $number $cell]
+        } elseif {[regexp {^- (.*)$} $line -> cell]} {
+            if {[llength $rows] == 0} {
+                error "$command: $path line $number: a cell before any row"
+            }
+            lset rows end [concat [lindex $rows end] [list $cell]]
+        }
+    }
+    if {$run eq "" || [llength $rows] < 2} {
+        error "$command: \"$path\" holds no Monte Carlo table with its run"
+    }
+    set header [lrange [lindex $rows 0] 1 end]
+    set columns [dict create]
+    foreach name {Point Samples "Pooled sigma (%)"} {
+        set column [lsearch -exact $header $name]
+        if {$column < 0} {
+            error "$command: the table of \"$path\" has no column \"$name\""
+        }
+        dict set columns $name $column
+    }
+    set found {}
+    foreach row [lrange $rows 1 end] {
+        set cells [lrange $row 1 end]
+        if {[llength $cells] != [llength $header]} {
+            error "$command: $path line [lindex $row 0]: [llength $cells] cells under [llength $header] headings"
+        }
+        if {[lindex $cells [dict get $columns Point]] ne $point} continue
+        if {[llength $found]} {
+            error "$command: $path line [lindex $row 0]: point \"$point\" is listed twice"
+        }
+        set samples [lindex $cells [dict get $columns Samples]]
+        set sigma [lindex $cells [dict get $columns "Pooled sigma (%)"]]
+        if {![regexp {^[0-9]+$} $samples] || ![string is double -strict $sigma] || $sigma <= 0} {
+            error "$command: $path line [lindex $row 0]: \"$samples\" samples and \"$sigma\" % are no count and sigma"
+        }
+        set found [list $sigma [scan $samples %d] $run]
+    }
+    if {[llength $found] == 0} {
+        error "$command: \"$path\" has no point \"$point\""
+    }
+    return $found
+}

@@ -39,8 +39,9 @@ signoff/pending, which CI prints.
 Other targets: `make sim CORNER=ss` runs every bench at one corner,
 `make gradient-study` runs the inl bench on `dac16` and `dac16_linear` at
 every corner and temperature and rewrites the tables of the gradient study,
-`make snr-study` runs the snr bench at every corner and rewrites the table
-and spectrum of the SNR study,
+`make snr-study` runs the snr bench at every corner, runs the loop on 200
+drawn sets of cells outside the bench, and rewrites the tables and spectrum
+of the SNR study,
 `make ota-headroom` and `make sink-headroom` run the headroom benches of
 `ota` and `isink` on their schematics at every corner and temperature,
 apart from `signoff run`,
