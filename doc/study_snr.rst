@@ -224,14 +224,15 @@ the design margin.
 Tests
 -----
 
-tests/loop.test holds the selectors by hand (normal, barrel shift with its
-wrap, DWA), code 16 giving all 16 cells at every DWA pointer and at every
+tests/loop.test holds the selectors against worked sequences (normal,
+barrel shift with its wrap, DWA), code 16 giving all 16 cells at every DWA pointer and at every
 barrel clock, a constant code 3 using each cell exactly 3 times in 16 clocks
 under DWA, the shaper on constant words, zero clips at the chosen amplitude,
 clips at 0.93, no clip at 0.876193 and one word at 0.876194, the FFT
 against a direct DFT on 16 samples, the SNR of a tone a tenth of the signal
 (20 dB), equation 1 solved for 58 dB (OSR 9, 0.6930) and at OSR 8 (0.930),
-the 0.53 dB of the textbook form, equation 7 by hand, its two other forms
+the 0.53 dB of the textbook form, equation 7 against a worked figure, its
+two other forms
 (5.76 dB and 3.01 dB above the printed one), the 4.44 dB of loss of the
 endpoint form at 0.354 % written out in full, and garbled, short or missing
 current files, each of which stops.
