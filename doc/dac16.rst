@@ -18,7 +18,10 @@ Its schematic netlist, cells/dac16.spice, and its placement table,
 cells/dac16.placement, are written by the same run and compared with every
 build. It is extracted with wire resistance ("rc").
 
-.. image:: dac16.png
+.. figure:: dac16.png
+
+   The drawn ``dac16``, from ``make picture`` on the GDS that ``make dac16``
+   built at commit 689f004 (KLayout with the kit's layer colours).
 
 Ports
 -----
