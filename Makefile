@@ -46,6 +46,10 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl layout/sizes.tcl layout/ringcell
 
 build/gds/dac16_linear.gds: layout/dac16.tcl
 
+# Both arrays load the ucell that layout/ucell.tcl saved, its .mag files and
+# build/mag/ucell.pins, so that only one Magic run writes them.
+build/gds/dac16.gds build/gds/dac16_linear.gds: build/gds/ucell.gds
+
 extracted: layout
 	signoff extract $(CONFIG) $(CELLS)
 

@@ -68,10 +68,23 @@ Commands
      - a bus of parallel tracks between two shield tracks
    * - ``haa::outdir ?FOLDER?``
      - sets the folder for cells and netlists, or returns it
+   * - ``haa::savepins CELL``
+     - writes CELL.pins beside CELL.mag: the boxes that the primitives keep
+       for CELL and its parts, and the sizes that ``haa::cell`` drew it with
+   * - ``haa::usecell CELL``
+     - loads a CELL that another Magic run saved, with its pins, so that a
+       larger cell places it without drawing it again
 
 ``haa::ring`` and ``haa::route`` without ``-name`` paint into the edit cell.
 To draw them apart from the last primitive's cell, load a new cell first
 (``load example``).
+
+A cell that a larger cell places is drawn once, by its own script. The build
+saves every cell's pins with ``haa::savepins``, and the script of the larger
+cell loads it with ``haa::usecell``, so that no two Magic runs of a parallel
+build write the same file. ``haa::usecell`` stops when the cell is in memory
+already, or when its pins file, its .mag or the .mag of one of its parts is
+missing or its pins file cannot be read.
 
 ``haa::pair`` places its quarters by ``-place``, a table of the sides n and
 p with the top row first. The rows face each other with their sources and

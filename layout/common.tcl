@@ -12,6 +12,7 @@ proc finish {cells} {
     global gdsdir
     foreach cell $cells {
         haa::savecell $cell $gdsdir
+        haa::savepins $cell
     }
     quit -noprompt
 }

@@ -7,9 +7,11 @@ if {![info exists name]} {
 }
 
 haa::parts {
-    haa::cell -src $sizes(src) -casc $sizes(casc) -sw $sizes(sw) -name ucell
     haa::bias -casc $sizes(casc) -weak $sizes(weak) -copy $sizes(copy) -mirror $sizes(mirror) -fingers $sizes(fingers) -name ${name}_bias
 }
+
+# ucell as layout/ucell.tcl saved it, which make runs first
+haa::usecell ucell
 set n 16
 set array [haa::array -cell ucell -n $n -place $place -dummies 1 -name $name]
 

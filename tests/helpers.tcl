@@ -34,6 +34,19 @@ proc write_text {path text} {
     close $out
 }
 
+# Run SCRIPT in a Magic of its own, from folder HERE, and return its output.
+proc child_magic {here script} {
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    file mkdir $here
+    write_text [file join $here run.tcl] "$script\nquit -noprompt\n"
+    set saved [pwd]
+    cd $here
+    set status [catch {exec magic -dnull -noconsole -rcfile $rc run.tcl 2>@1} output]
+    cd $saved
+    file delete [file join $here run.tcl]
+    return $output
+}
+
 # Run a deck in its own folder and return the name = value lines it printed
 # as a dict, along with its whole output under "output". INIT adds lines to
 # its .spiceinit.

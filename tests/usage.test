@@ -3,19 +3,6 @@ namespace import ::tcltest::*
 # The package as a user types it: the rows of the usage table of doc/haarow.rst
 # that the unit, mim, res and array primitives answer, and the bounds of each.
 
-# Run SCRIPT in a Magic of its own, from folder HERE, and return its output.
-proc child_magic {here script} {
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    file mkdir $here
-    write_text [file join $here run.tcl] "$script\nquit -noprompt\n"
-    set saved [pwd]
-    cd $here
-    set status [catch {exec magic -dnull -noconsole -rcfile $rc run.tcl 2>@1} output]
-    cd $saved
-    file delete [file join $here run.tcl]
-    return $output
-}
-
 test usage-unit-missing-value {a width whose value is left out names -w, not the next option} -body {
     refused {haa::unit pfet_01v8 -w -l 1 -name bad_missing}
 } -match glob -result {*option "-w" has no value ("-l" follows it)*}

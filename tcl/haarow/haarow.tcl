@@ -524,6 +524,103 @@ proc haa::savecell {cell gdsdir} {
     gds write [file join $gdsdir $cell.gds]
 }
 
+# CELL and every cell under it, CELL first
+proc haa::hierarchy {cell} {
+    set names [list $cell]
+    foreach child [cellname list children $cell] {
+        foreach name [hierarchy $child] {
+            if {$name ni $names} {
+                lappend names $name
+            }
+        }
+    }
+    return $names
+}
+
+# The boxes that the primitives keep for CELL and the cells under it, and the
+# sizes that haa::cell drew them with, in CELL.pins beside CELL.mag.
+proc haa::savepins {cell} {
+    variable pins
+    variable cellsizes
+    set boxes {}
+    set sizes {}
+    foreach name [hierarchy $cell] {
+        if {[info exists pins($name)]} {
+            dict set boxes $name $pins($name)
+        }
+        if {[info exists cellsizes] && [dict exists $cellsizes $name]} {
+            dict set sizes $name [dict get $cellsizes $name]
+        }
+    }
+    set out [open [file join [folder magdir] $cell.pins] w]
+    puts $out [list pins $boxes sizes $sizes]
+    close $out
+}
+
+# Load CELL as the script that draws it saved it, with its boxes and sizes,
+# so that a larger cell places its parts without drawing them again. Two
+# scripts that draw one cell in a parallel build would both write its .mag
+# and netlist at once. Like a primitive, this leaves CELL the edit cell.
+proc haa::usecell {cell} {
+    variable pins
+    variable cellsizes
+    set command haa::usecell
+    set folder [folder magdir]
+    if {$cell in [cellname list allcells]} {
+        error "$command: $cell is in memory already, drawn or loaded in this run"
+    }
+    set path [file join $folder $cell.pins]
+    if {![file readable $path]} {
+        error "$command: no \"$path\"; the script that draws $cell must run first"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {[catch {
+        set boxes [dict get $text pins]
+        set sizes [dict get $text sizes]
+        dict size $boxes
+        dict size $sizes
+    }]} {
+        error "$command: \"$path\" does not hold the pins and sizes of $cell"
+    }
+    if {![file readable [file join $folder $cell.mag]]} {
+        error "$command: no \"[file join $folder $cell.mag]\" beside its pins"
+    }
+
+    # Magic reads the children from its current folder first, and only
+    # when they are expanded
+    set here [pwd]
+    cd $folder
+    try {
+        load $cell -silent
+        select top cell
+        expand
+        select clear
+    } finally {
+        cd $here
+    }
+    set names [hierarchy $cell]
+    foreach name $names {
+        if {![file readable [file join $folder $name.mag]]} {
+            error "$command: $cell holds $name, which has no .mag in \"$folder\""
+        }
+    }
+    foreach name [dict keys $boxes] {
+        if {$name ni $names} {
+            error "$command: \"$path\" gives the pins of $name, which $cell does not hold"
+        }
+    }
+
+    dict for {name box} $boxes {
+        set pins($name) $box
+    }
+    dict for {name size} $sizes {
+        dict set cellsizes $name $size
+    }
+    return $names
+}
+
 source [file join $haa::dir unit.tcl]
 source [file join $haa::dir mim.tcl]
 source [file join $haa::dir res.tcl]

@@ -24,6 +24,9 @@ make test
 
 `make dac16` draws every cell with the package and writes its GDS, its
 schematic netlist, its extracted SPICE netlist and its LEF under build/.
+Every file there is written by one Magic run, so `make -j` is safe: `dac16`
+and `dac16_linear` load the `ucell` that layout/ucell.tcl saved
+(`haa::usecell`) rather than draw it again, and make draws `ucell` first.
 `make tia` does the same for `ota` and `isink`.
 A cell that holds nwell gets a hidden LEF abstract (one obstruction for each
 routing layer); a cell without nwell gets its full obstruction geometry, as
@@ -35,6 +38,10 @@ then runs `signoff run` on signoff/dac16.toml, signoff/sizes.toml and
 signoff/tia.toml. A failing configuration does not stop the ones after it. Only a last line of `SIGNOFF PASS` from `signoff` means
 signed off. `SIGNOFF OPEN` means that every failing item is on the list in
 signoff/pending, which CI prints.
+Among the unit tests, tests/build.test copies the project without build/
+into build/tests and runs `make -j 8 dac16` there twice from an empty build
+folder. Each run must write every netlist and placement table of cells/ and
+the LEF of lef/ exactly as committed (about 30 s on 8 cores).
 
 Other targets: `make sim CORNER=ss` runs every bench at one corner,
 `make gradient-study` runs the inl bench on `dac16` and `dac16_linear` at
