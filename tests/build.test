@@ -41,23 +41,33 @@ set drawn [outdir_magic kept_draw $kept "
     haa::savepins kept
     $report
 "]
-set drawnviews [lmap extension {spice placement} {
-    read_text [file join $kept kept_array.$extension]
-}]
+proc arrayviews {folder} {
+    if {[catch {
+        lmap extension {spice placement} {read_text [file join $folder kept_array.$extension]}
+    } views]} {
+        return "no array: $views"
+    }
+    return $views
+}
+set drawnviews [arrayviews $kept]
+foreach extension {spice placement mag} {
+    file delete [file join $kept kept_array.$extension]
+}
+set used [outdir_magic kept_use $kept "
+    puts \"names \[haa::usecell kept\]\"
+    $report
+"]
+set usedviews [arrayviews $kept]
 
 test build-usecell-pins {the boxes and sizes read back equal those drawn} -body {
-    set used [outdir_magic kept_use $kept "
-        puts \"names \[haa::usecell kept\]\"
-        $report
-    "]
     regexp -line {^names (.*)$} $used -> names
     list [lsort $names] [expr {[tagged $used {src head sizes}] eq [tagged $drawn {src head sizes}]}] \
         [llength [tagged $drawn {src head sizes}]]
 } -result {{kept kept_casc kept_head kept_src kept_sw} 1 3}
 
 test build-usecell-array {an array placed from the saved cell writes the same netlist and table} -body {
-    expr {[lmap extension {spice placement} {read_text [file join $kept kept_array.$extension]}] eq $drawnviews}
-} -result 1
+    list [llength $usedviews] [expr {$usedviews eq $drawnviews}]
+} -result {2 1}
 
 test build-usecell-no-pins {a cell without its pins file stops} -body {
     haa::usecell never_drawn
