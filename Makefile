@@ -9,6 +9,13 @@ TIACELLS = ota isink
 CORNER ?= tt
 N ?= 40
 
+# The benches of the configuration, read from it. make sim leaves out
+# headroom, whose operating points exist only on the schematic, and mc,
+# which make mc runs with its samples. The rows of primitives hold at tt
+# only, where the passives are drawn to their values.
+BENCHES := $(shell awk '/^\[/ { inbench = ($$0 == "[[bench]]") } inbench && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(CONFIG))
+SIMBENCHES = $(filter-out headroom mc $(if $(filter tt,$(CORNER)),,primitives),$(BENCHES))
+
 .PHONY: dac16 tia ota-headroom sink-headroom layout extracted lef views sizes test unit-tests ring-check sim gradient-study snr-study mc mc-long picture help kit clean
 
 help:
@@ -17,15 +24,18 @@ help:
 	@echo "make test            unit tests, the ring check, then signoff run $(CONFIG), $(SIZES) and $(TIA)"
 	@echo "make sizes           every cell of layout/sizes.list, under build/sizes/"
 	@echo "make ring-check      the rings and the quarter placement of dac16 against tests/cases and cells/"
-	@echo "make sim CORNER=ss   every bench at one corner on the extracted netlists"
+	@echo "make sim CORNER=ss   every bench of $(CONFIG) at one corner on the extracted netlists but headroom (schematic only),"
+	@echo "                     mc (make mc) and, away from tt, primitives (its rows hold at tt): $(SIMBENCHES)"
 	@echo "make gradient-study  the inl bench on dac16 and dac16_linear at every corner, and the tables of doc/study_gradient.rst"
 	@echo "make snr-study       the snr bench at every corner, and the table and spectrum of doc/study_snr.rst"
-	@echo "make mc N=40         the Monte Carlo bench with N fixed-seed samples at every corner and temperature, and its report in build/mc"
+	@echo "make mc N=40         the Monte Carlo bench with N fixed-seed samples at every corner and temperature, and its report in build/mc,"
+	@echo "                     which judges unit_sigma and mc_inl only with the samples that $(MCLIMITS) asks for"
 	@echo "make mc-long N=500   N samples at tt and three temperatures, outside CI, and the report doc/mc_long.rst with doc/mc_long.png"
 	@echo "make views           copy freshly written netlists (dac16, ota, isink) and placement tables into cells/, and the LEF of dac16 into lef/"
 	@echo "make picture         draw doc/dac16.png from the GDS"
 	@echo "make ota-headroom    the headroom of ota on its schematic at every corner and temperature"
 	@echo "make sink-headroom   the headroom and filter corner of isink on its schematic at every corner and temperature"
+	@echo "CORES=3              limits the cores of make sim, make mc and make mc-long"
 
 dac16: layout extracted lef
 
@@ -87,7 +97,8 @@ ring-check: build/gds/dac16.gds | kit
 	$(MAGIC) tests/ring_check.tcl
 
 sim: dac16
-	signoff sim $(CONFIG) fullscale rout settle inl noise --corner $(CORNER)
+	@test -n "$(SIMBENCHES)" || { echo "no bench read from $(CONFIG)"; exit 1; }
+	signoff sim $(CONFIG) $(SIMBENCHES) --corner $(CORNER)$(if $(CORES), -j $(CORES))
 
 gradient-study: dac16
 	signoff sim $(CONFIG) inl inl_linear --at temp=-40,27,85
@@ -101,11 +112,21 @@ snr-study: dac16 build/venv/bin/python
 		"make snr-study of $$(date +%F)"
 	mv build/study_snr_tables.rst build/study_snr.png doc/
 
+# signoff sim judges the rows of the mc bench on however many samples it
+# ran, so its output goes to a log and the report alone judges, only when
+# the run has the samples that the specification asks for. A miss there
+# makes signoff sim exit non-zero, which the report finds again.
+MCLIMITS = signoff/dac16.limits.toml
+MCOUT = build/mc
+
 mc: dac16
-	signoff sim $(CONFIG) mc --samples $(N) --corner tt,ss,ff --at temp=-40,27,85
-	signoff sim $(CONFIG) headroom --schematic --at temp=-40,27,85
+	@mkdir -p $(MCOUT)
+	signoff sim $(CONFIG) mc --samples $(N) --corner tt,ss,ff --at temp=-40,27,85$(if $(CORES), -j $(CORES)) \
+		> $(MCOUT)/sim_mc.log 2>&1 || echo "signoff sim mc exited non-zero, see $(MCOUT)/sim_mc.log"
+	signoff sim $(CONFIG) headroom --schematic --at temp=-40,27,85$(if $(CORES), -j $(CORES)) \
+		> $(MCOUT)/sim_headroom.log 2>&1 || { tail -5 $(MCOUT)/sim_headroom.log; exit 1; }
 	tclsh doc/mc_report.tcl build/signoff/dac16.sim.mc build/signoff/dac16.sim.headroom \
-		"make mc N=$(N) of $$(date +%F)" build/mc
+		"make mc N=$(N) of $$(date +%F)" $(MCOUT) $(MCLIMITS)
 
 # the histogram needs matplotlib, which a venv under build/ takes from the registry
 build/venv/bin/python:
@@ -116,10 +137,13 @@ MCLONG = build/mc_long
 TEMPS ?= -40,27,85
 
 mc-long: dac16 build/venv/bin/python
-	signoff sim $(CONFIG) mc --samples $(N) --corner tt --at temp=$(TEMPS)
-	signoff sim $(CONFIG) headroom --schematic --corner tt --at temp=$(TEMPS)
+	@mkdir -p $(MCLONG)
+	signoff sim $(CONFIG) mc --samples $(N) --corner tt --at temp=$(TEMPS)$(if $(CORES), -j $(CORES)) \
+		> $(MCLONG)/sim_mc.log 2>&1 || echo "signoff sim mc exited non-zero, see $(MCLONG)/sim_mc.log"
+	signoff sim $(CONFIG) headroom --schematic --corner tt --at temp=$(TEMPS)$(if $(CORES), -j $(CORES)) \
+		> $(MCLONG)/sim_headroom.log 2>&1 || { tail -5 $(MCLONG)/sim_headroom.log; exit 1; }
 	tclsh doc/mc_report.tcl build/signoff/dac16.sim.mc build/signoff/dac16.sim.headroom \
-		"make mc-long N=$(N) of $$(date +%F), tt at $(TEMPS) C" $(MCLONG)
+		"make mc-long N=$(N) of $$(date +%F), tt at $(TEMPS) C" $(MCLONG) $(MCLIMITS)
 	build/venv/bin/python doc/mc_histogram.py $(MCLONG)/samples.txt $(MCLONG)/mc_long.png \
 		"make mc-long N=$(N) of $$(date +%F)"
 	cp $(MCLONG)/mc_long.rst $(MCLONG)/mc_long.png doc/

@@ -43,7 +43,8 @@ into build/tests and runs `make -j 8 dac16` there twice from an empty build
 folder. Each run must write every netlist and placement table of cells/ and
 the LEF of lef/ exactly as committed (about 30 s on 8 cores).
 
-Other targets: `make sim CORNER=ss` runs every bench at one corner,
+Other targets: `make sim CORNER=ss` runs the benches of signoff/dac16.toml
+at one corner on the extracted netlists,
 `make gradient-study` runs the inl bench on `dac16` and `dac16_linear` at
 every corner and temperature and rewrites the tables of the gradient study,
 `make snr-study` runs the snr bench at every corner and rewrites the table
@@ -55,8 +56,19 @@ apart from `signoff run`,
 and the LEF of `dac16` into lef/ for a commit, `make picture` draws
 doc/dac16.png, and `make help` lists them all.
 
+`make sim` reads its benches from signoff/dac16.toml. It leaves out
+headroom, which probes operating points on the schematic only, and mc, which
+`make mc` runs with its samples, and it runs primitives only at tt, the one
+corner of rows mim_value and res_value. `CORES=3` limits the cores of
+`make sim`, `make mc` and `make mc-long`.
+
 `make mc N=40` runs the Monte Carlo bench with N fixed-seed samples at every
-corner and temperature and writes its report to build/mc. `make mc-long
+corner and temperature and writes its report to build/mc. The report prints
+the figures of each point and judges rows unit_sigma and mc_inl at each
+point only when every point has the samples that the specification asks for
+(40), so a shorter run such as `make mc N=3` judges nothing. The output of
+`signoff sim`, whose row lines judge whatever count it ran, goes to
+build/mc/sim_mc.log. `make mc-long
 N=500` runs N samples at tt and -40, 27 and 85 C outside CI and rewrites
 doc/mc_long.rst and doc/mc_long.png. It takes about 40 minutes on 8 cores,
 and its histogram needs matplotlib, which it installs from the registry into
