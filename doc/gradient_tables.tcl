@@ -83,7 +83,7 @@ foreach point [points [file join $run spec inl]] {
     set values [figures [file join $path command.log]]
     lappend rows [list "$corner, $temp C" [value $values offset_span_mv 1 %.3f] \
         [value $values gm_over_i 1 %.3f] [value $values gm_over_i_op 1 %.3f] \
-        [value $values hand_ratio 1 %.3f] [value $values order_steps_lsb 1e3 %.3f]]
+        [value $values hand_ratio 1 %.3f] [value $values other_cells_ratio 100 %.4f]]
 }
 table "Hand check of ``dac16`` ($name)" \
-    {Point "Span at 0 deg (mV)" "gm/I, 1 mV step (1/V)" "gm/Id, op point (1/V)" "Quarter ratio" "Order probe (mLSB)"} $rows
+    {Point "Span at 0 deg (mV)" "gm/I, 1 mV step (1/V)" "gm/Id, op point (1/V)" "Quarter ratio" "Other cells, worst (%)"} $rows

@@ -1,3 +1,4 @@
+namespace import ::tcltest::*
 set cases [file join $root tests cases]
 set small [file join $cases inl_small.spice]
 set smalltable [haa::readplacement [file join $cases inl_small.placement] inl]
@@ -65,10 +66,100 @@ test inl-classify-count {a cell with three quarters stops} -body {
     classified inl_three
 } -returnCodes error -result {inl: cell 1 has 3 source quarters, not 4}
 
-test inl-assign {quarters in quarter order, dummies in table order, each class in netlist order} -body {
-    set grid [haa::assign [classified inl_small] $smalltable]
-    lmap name {X1 X4 X6 X11 X13 X16} {lrange [lsearch -inline -index 0 $grid $name] 1 end}
-} -result {{cell 1 1 1 0} {cell 1 4 2 3} {cell 2 2 1 2} {replica - 3 3 1} {dummy - - 0 0} {dummy - - 3 3}}
+# device positions: inl_sites.spice on the grid of inl_small.placement
+
+proc sited {positions {classes ""}} {
+    global cases smalltable
+    set subckt [haa::readsubckt inl [file join $cases inl_sites.spice] tiny]
+    if {$classes eq ""} {
+        set classes [classified inl_sites]
+    }
+    set positions [haa::readpositions inl [file join $cases $positions.res.ext]]
+    return [haa::assign inl $classes [dict get $subckt devices] $positions $smalltable]
+}
+
+test inl-positions {gate corners, widths and node names in um and netlist spelling} -body {
+    set positions [haa::readpositions inl [file join $cases inl_sites.res.ext]]
+    set first [lindex $positions 0]
+    list [llength $positions] [dict get $first terminals] [dict get $first gate] [dict get $first body] \
+        [rounded [list [dict get $first x] [dict get $first y] [dict get $first width]] 3]
+} -result {17 {w_70_0t1 label0xt9} label2xt9 label0xt90 {21.320 16.180 3.000}}
+
+test inl-positions-missing {a missing extraction stops} -body {
+    haa::readpositions inl [file join $cases no_such.res.ext]
+} -returnCodes error -match glob -result {inl: no resistance extraction *no_such.res.ext"}
+
+test inl-positions-garbled {a coordinate that is no whole number stops} -body {
+    haa::readpositions inl [file join $cases inl_sites_garbled.res.ext]
+} -returnCodes error -match glob -result {*inl_sites_garbled.res.ext line 6: "device msubckt * 264 2236.5 *" is not a device with a position, a gate and two terminals}
+
+test inl-positions-no-scale {a device before the scale line stops} -body {
+    haa::readpositions inl [file join $cases inl_sites_noscale.res.ext]
+} -returnCodes error -match glob -result {*inl_sites_noscale.res.ext line 4: a device before the scale line}
+
+test inl-position-file {the extraction is found in a folder above the run} -setup {
+    set top [file join [tcltest::temporaryDirectory] positionrun]
+    file mkdir [file join $top cells tiny rc] [file join $top spec inl tt]
+    write_text [file join $top cells tiny rc flat.res.ext] ""
+} -body {
+    string equal [haa::positionfile inl [file join $top spec inl tt] tiny] \
+        [file normalize [file join $top cells tiny rc flat.res.ext]]
+} -cleanup {
+    file delete -force $top
+} -result 1
+
+test inl-position-file-missing {a run without an extraction of its cell stops} -setup {
+    set top [file join [tcltest::temporaryDirectory] positionrun]
+    file mkdir [file join $top cells other rc] [file join $top spec inl tt]
+    write_text [file join $top cells other rc flat.res.ext] ""
+} -body {
+    haa::positionfile inl [file join $top spec inl tt] tiny
+} -cleanup {
+    file delete -force $top
+} -returnCodes error -match glob -result {inl: no extraction cells/tiny/rc/flat.res.ext in "*spec/inl/tt" or a folder above it}
+
+test inl-assign {each device on the site where the extraction puts it, not in name order} -body {
+    set grid [sited inl_sites]
+    list [llength $grid] {*}[lmap name {X1 X2 X3 X4 X5 X10 X14} {lrange [lsearch -inline -index 0 $grid $name] 1 end}]
+} -result {16 {cell 1 4 2 3} {cell 1 1 1 0} {cell 1 3 2 0} {cell 1 2 1 3} {cell 2 2 1 2} {replica - 1 0 1} {dummy - - 0 0}}
+
+test inl-assign-no-site {a device above the grid stops} -body {
+    sited inl_sites_nosite
+} -returnCodes error -result {inl: X3 at 1.320, 21.180 um lies on no site}
+
+test inl-assign-twice {two devices on one site stop} -body {
+    sited inl_sites_twice
+} -returnCodes error -result {inl: X2 and X3 both sit on row 1 column 0}
+
+test inl-assign-empty {a site without a device stops} -body {
+    set classes [classified inl_sites]
+    dict set classes dummy [lsearch -all -inline -not -exact [dict get $classes dummy] X16]
+    sited inl_sites $classes
+} -returnCodes error -result {inl: no device sits on row 0 column 3 (dummy)}
+
+test inl-assign-cell {a quarter on a site of another cell stops} -body {
+    sited inl_sites_cell
+} -returnCodes error -result {inl: X1, a quarter of cell 1, sits on row 1 column 2 (cell 2 quarter 2)}
+
+test inl-assign-kind {a replica quarter on a dummy site stops} -body {
+    sited inl_sites_kind
+} -returnCodes error -result {inl: X10, a replica quarter, sits on row 0 column 0 (dummy)}
+
+test inl-assign-width {a device of another width in the extraction stops} -body {
+    sited inl_sites_wide
+} -returnCodes error -result {inl: X5 is 3 um wide in the netlist and 4 um in the extraction}
+
+test inl-assign-lost {a device that the extraction lacks stops} -body {
+    sited inl_sites_lost
+} -returnCodes error -result {inl: X6 fits 0 devices of the extraction, not one}
+
+test inl-assign-bare {a device without rc pieces fits every position and stops} -body {
+    set devices [dict get [haa::readsubckt inl [file join $cases inl_sites.spice] tiny] devices]
+    set index [lsearch -index 1 $devices X3]
+    lset devices $index [dict replace [lindex $devices $index] nodes {x1_a iref vdd vdd}]
+    set positions [haa::readpositions inl [file join $cases inl_sites.res.ext]]
+    haa::assign inl [classified inl_sites] $devices $positions $smalltable
+} -returnCodes error -result {inl: X3 fits 17 devices of the extraction, not one}
 
 # gradients: columns 0 to 3 at 10 um, rows 1 and 2 active at 5 um
 
@@ -192,6 +283,152 @@ test inl-hand-sense {an offset applied with the wrong sign stops} -body {
 test inl-hand-flat {a step that moved nothing stops} -body {
     haa::handcheck inl 10e-6 10e-6 10e-6 -5e-3 4 0.2
 } -returnCodes error -result {inl: a 1 mV step on every quarter left the current unchanged}
+
+# other cells: a change of 100 nA expected of cell 2
+
+test inl-others-first {the greatest change first} -body {
+    lassign [haa::othercells inl {1 10e-6 2 10e-6 3 10e-6} {1 10.0008e-6 2 10.1e-6 3 9.9997e-6} 2 100e-9 0.01] cell ratio
+    list $cell [format %.4f $ratio]
+} -result {1 0.0080}
+
+test inl-others-last {the greatest change last} -body {
+    lassign [haa::othercells inl {1 10e-6 2 10e-6 3 10e-6} {1 10.0003e-6 2 10.1e-6 3 9.9992e-6} 2 100e-9 0.01] cell ratio
+    list $cell [format %.4f $ratio]
+} -result {3 0.0080}
+
+test inl-others-inside {0.99 % of the expected change passes} -body {
+    format %.4f [lindex [haa::othercells inl {1 10e-6 2 10e-6} {1 10.00099e-6 2 10.1e-6} 2 100e-9 0.01] 1]
+} -result 0.0099
+
+test inl-others-over {1.01 % of the expected change stops} -body {
+    haa::othercells inl {1 10e-6 2 10e-6} {1 10.00101e-6 2 10.1e-6} 2 100e-9 0.01
+} -returnCodes error -result {inl: cell 1 moved by 1.01 % of the change expected of cell 2, over 1.0 %}
+
+test inl-others-missing {a cell without a current under the probe stops} -body {
+    haa::othercells inl {1 10e-6 2 10e-6 3 10e-6} {2 10.1e-6 3 10e-6} 2 100e-9 0.01
+} -returnCodes error -result {inl: cell 1 has no current with the quarter offset}
+
+test inl-others-garbled {a current that is no number stops} -body {
+    haa::othercells inl {1 10e-6 2 10e-6} {1 nan 2 10.1e-6} 2 100e-9 0.01
+} -returnCodes error -result {inl: cell 1 has "nan", which is not a current}
+
+test inl-others-alone {a probed cell with no other stops} -body {
+    haa::othercells inl {2 10e-6} {2 10.1e-6} 2 100e-9 0.01
+} -returnCodes error -result {inl: no cell besides cell 2 to compare}
+
+# One quarter alone on the extracted dac16 at tt, 27 C: the quarter on row 1
+# column 3 (cell 3 quarter 1) is offset by 10 mV and every cell is steered to
+# outp in turn. gm/I comes from a 1 mV step on the four quarters of cell 3,
+# and by hand from the quarter's operating point as 2 / (|Vgs| - |Vth|),
+# which ignores the mobility's fall with the field, so the two agree only to
+# about 5 %.
+proc delvto {device} {
+    return "@m.xdac.[string tolower $device].$haa::inner\[delvto\]"
+}
+
+proc siteprobe {} {
+    global root
+    if {[info exists ::siteprobefound]} {
+        return $::siteprobefound
+    }
+    set netlist [file join $root build extracted dac16.spice]
+    set extractions [glob -nocomplain [file join $root build signoff dac16.extract.* cells dac16 rc flat.res.ext]]
+    if {![file isfile $netlist] || [llength $extractions] == 0} {
+        error "no extracted dac16 with its positions under build/ (make dac16)"
+    }
+    set extraction [lindex [lsort -command {apply {{a b} {expr {[file mtime $a] - [file mtime $b]}}}} $extractions] end]
+    namespace eval layout [list source [file join $root layout sizes.tcl]]
+    set table [haa::readplacement [file join $root cells dac16.placement] inl]
+    set subckt [haa::readsubckt inl $netlist dac16]
+    set classes [haa::classify inl [dict get $subckt devices] $table [array get layout::sizes]]
+    set grid [haa::assign inl $classes [dict get $subckt devices] [haa::readpositions inl $extraction] $table]
+
+    set probed [lsearch -inline -index 4 [lsearch -all -inline -index 5 $grid 3] 1]
+    lassign $probed probe - cell
+    set quarters [lmap entry [lsearch -all -inline -index 2 [lsearch -all -inline -index 1 $grid cell] $cell] {lindex $entry 0}]
+    set dir [file join [tcltest::temporaryDirectory] siteprobe]
+    file delete -force $dir
+    file mkdir $dir
+    write_text [file join $dir header.spice] \
+        ".lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt\n.temp 27\n"
+    set circuit [haa::testcircuit "one quarter of dac16 alone" dac16 [dict get $subckt ports] $table \
+        [file join $dir header.spice] $netlist 1.8]
+
+    set text "${circuit}.control\nset num_threads=1\nset numdgt=15\nalter vcell dc = $cell\nop\n"
+    set names {}
+    foreach device $quarters {
+        append text "let b_$device = [delvto $device]\nprint b_$device\n"
+        lappend names b_$device
+    }
+    set inner "@m.xdac.[string tolower $probe].$haa::inner"
+    foreach name {gm id vgs vth} {
+        append text "let op_$name = $inner\[$name\]\nprint op_$name\n"
+        lappend names op_$name
+    }
+    set base [haa::ngspice inl $dir base "$text.endc\n.end" $names]
+
+    set text "${circuit}.control\nset num_threads=1\nset numdgt=15\ndc vcell 0 16 1\n"
+    set names {}
+    for {set number 1} {$number <= 16} {incr number} {
+        append text "let before_$number = i(vp)\[$number\]\nprint before_$number\n"
+        lappend names before_$number
+    }
+    foreach device $quarters {
+        append text "alter [delvto $device] = [format %.12e [expr {[dict get $base b_[string tolower $device]] + 1e-3}]]\n"
+    }
+    append text "alter vcell dc = $cell\nop\nlet step = i(vp)\nprint step\n"
+    foreach device $quarters {
+        append text "alter [delvto $device] = [format %.12e [dict get $base b_[string tolower $device]]]\n"
+    }
+    append text "alter [delvto $probe] = [format %.12e [expr {[dict get $base b_[string tolower $probe]] + 0.010}]]\n"
+    append text "dc vcell 0 16 1\n"
+    for {set number 1} {$number <= 16} {incr number} {
+        append text "let after_$number = i(vp)\[$number\]\nprint after_$number\n"
+        lappend names after_$number
+    }
+    lappend names step
+    set values [haa::ngspice inl $dir probe "$text.endc\n.end" $names]
+    set ::siteprobefound [dict create cell $cell base $base values $values]
+    return $::siteprobefound
+}
+
+proc probecurrents {found prefix} {
+    set result [dict create]
+    for {set number 1} {$number <= 16} {incr number} {
+        dict set result $number [dict get $found values ${prefix}_$number]
+    }
+    return $result
+}
+
+test inl-probe-cell {10 mV on the quarter of cell 3 at row 1 column 3 moves cell 3 by gm/I times 10 mV over four, within 5 %} -body {
+    set found [siteprobe]
+    set cell [dict get $found cell]
+    set before [probecurrents $found before]
+    set after [probecurrents $found after]
+    lassign [haa::handcheck inl [dict get $before $cell] [dict get $found values step] [dict get $after $cell] 0.010 4 0.05] gmi predicted measured ratio
+    list $cell [expr {$predicted > 100e-9 && abs($ratio - 1) < 0.05}]
+} -result {3 1}
+
+test inl-probe-others {no other cell moves by 1 % of the change of cell 3} -body {
+    set found [siteprobe]
+    set before [probecurrents $found before]
+    set after [probecurrents $found after]
+    set values [dict get $found values]
+    set gmi [expr {([dict get $values step] - [dict get $before 3]) / ([dict get $before 3] * 1e-3)}]
+    set predicted [expr {$gmi * 0.010 * [dict get $before 3] / 4}]
+    expr {[lindex [haa::othercells inl $before $after 3 $predicted 0.01] 1] < 0.01}
+} -result 1
+
+test inl-probe-gmi {gm/I of the 1 mV step against 2 / (|Vgs| - |Vth|) within 10 % and the operating point's gm/Id within 8 %} -body {
+    set found [siteprobe]
+    set base [dict get $found base]
+    set values [dict get $found values]
+    set before [dict get $values before_3]
+    set gmi [expr {([dict get $values step] - $before) / ($before * 1e-3)}]
+    set hand [expr {2.0 / (abs([dict get $base op_vgs]) - abs([dict get $base op_vth]))}]
+    set op [expr {abs([dict get $base op_gm] / [dict get $base op_id])}]
+    list [expr {abs($gmi / $hand - 1) < 0.10}] [expr {abs($gmi / $op - 1) < 0.08}]
+} -result {1 1}
 
 # simulator output
 

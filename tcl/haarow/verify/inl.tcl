@@ -258,46 +258,164 @@ proc haa::classify {command devices table sizes} {
     return $result
 }
 
-# The grid devices of CLASSES, each paired with a site of TABLE, as a list of
-# {device kind cell quarter row column}. The netlist carries no positions, so
-# the quarters of a cell (and of the replica) take its four sites in quarter
-# order and the dummies take the dummy sites in table order, each class in
-# netlist order.
-proc haa::assign {classes table} {
-    set byname {}
-    dict for {site entry} [dict get $table sites] {
-        lassign $entry kind cell quarter
-        set key [expr {$kind eq "cell" ? $cell : $kind}]
-        dict lappend byname $key [list $quarter {*}$site]
+# device positions
+
+# Magic's resistance extraction of CELL that signoff wrote for the run in
+# folder DIR, found as cells/CELL/rc/flat.res.ext in DIR or a folder above.
+proc haa::positionfile {command dir cell} {
+    set folder [file normalize $dir]
+    while 1 {
+        set path [file join $folder cells $cell rc flat.res.ext]
+        if {[file isfile $path]} {
+            return $path
+        }
+        set parent [file dirname $folder]
+        if {$parent eq $folder} break
+        set folder $parent
     }
+    error "$command: no extraction cells/$cell/rc/flat.res.ext in \"$dir\" or a folder above it"
+}
+
+# The MOS devices of a resistance extraction PATH (Magic's .res.ext), each a
+# dict of gate, body and terminals (the node names as the netlist writes
+# them after "__", without the dot), and the width and the corner x y of its
+# gate in um.
+proc haa::readpositions {command path} {
+    set unit ""
+    set devices {}
+    foreach {number line} [readlines $command "resistance extraction" $path] {
+        set where "$path line $number"
+        set first [lindex [split $line] 0]
+        if {$first eq "scale"} {
+            set words [regexp -all -inline {\S+} $line]
+            set lscale [lindex $words 3]
+            if {[llength $words] != 4 || ![string is double -strict $lscale] || $lscale <= 0} {
+                error "$command: $where: \"$line\" is not a scale line"
+            }
+            # the linear scale is the grid unit in 1e-8 um (500000 for 5 nm)
+            set unit [expr {$lscale * 1e-8}]
+            continue
+        }
+        if {$first ne "device" || [lindex [split $line] 1] ne "msubckt"} continue
+        if {![string is list $line]} {
+            error "$command: $where: \"$line\" is not a device line"
+        }
+        set words [lmap word [lrange $line 3 end] {
+            expr {[string first = $word] >= 0 ? [continue] : $word}
+        }]
+        lassign $words x1 y1 x2 y2 body gate - - drain drainwidth - source
+        if {[llength $words] != 14 || ![string is integer -strict $x1] || ![string is integer -strict $y1]
+                || ![string is integer -strict $drainwidth]} {
+            error "$command: $where: \"$line\" is not a device with a position, a gate and two terminals"
+        }
+        if {$unit eq ""} {
+            error "$command: $where: a device before the scale line"
+        }
+        lappend devices [dict create gate [string map {. ""} $gate] body [string map {. ""} $body] \
+            terminals [list [string map {. ""} $drain] [string map {. ""} $source]] \
+            width [expr {$drainwidth * $unit}] x [expr {$x1 * $unit}] y [expr {$y1 * $unit}]]
+    }
+    if {[llength $devices] == 0} {
+        error "$command: \"$path\" holds no device"
+    }
+    return $devices
+}
+
+# Magic's "rc" piece of a net as the netlist names it (NET__PIECE), or ""
+# for the net's own node, which fits any piece.
+proc haa::piece {net} {
+    return [expr {[regexp {__(.*)$} $net -> piece] ? $piece : ""}]
+}
+
+proc haa::fits {nodes position} {
+    lassign [lmap node $nodes {piece $node}] drain gate source body
+    if {$gate ne "" && $gate ne [dict get $position gate]} {
+        return 0
+    }
+    if {$body ne "" && $body ne [dict get $position body]} {
+        return 0
+    }
+    set left [dict get $position terminals]
+    foreach node [list $drain $source] {
+        if {$node eq ""} continue
+        set index [lsearch -exact $left $node]
+        if {$index < 0} {
+            return 0
+        }
+        set left [lreplace $left $index $index]
+    }
+    return 1
+}
+
+# The grid devices of CLASSES, each on the site of TABLE where the extraction
+# POSITIONS puts its gate, as a list of {device kind cell quarter row column}.
+# A device of DEVICES (the netlist) is found in the extraction by its rc
+# pieces, which are the extraction's own node names. A device that fits no
+# position or several, that lies on no site or on a site of another cell or
+# kind, two devices on one site and a site without a device each stop.
+proc haa::assign {command classes devices positions table} {
+    lassign [dict get $table pitch] pitchx pitchy
+    set byname [dict create]
+    foreach device $devices {
+        dict set byname [dict get $device name] $device
+    }
+    set grid [dict create]
+    foreach cell [dict keys [dict get $classes quarters]] {
+        foreach name [dict get $classes quarters $cell] {
+            dict set grid $name [list cell $cell]
+        }
+    }
+    foreach kind {replica dummy} {
+        foreach name [dict get $classes $kind] {
+            dict set grid $name [list $kind -]
+        }
+    }
+
+    set taken [dict create]
+    set found [dict create]
+    dict for {name class} $grid {
+        set device [dict get $byname $name]
+        set nodes [dict get $device nodes]
+        set matches [lsearch -all [lmap position $positions {fits $nodes $position}] 1]
+        if {[llength $matches] != 1} {
+            error "$command: $name fits [llength $matches] devices of the extraction, not one"
+        }
+        set index [lindex $matches 0]
+        if {[dict exists $found $index]} {
+            error "$command: $name and [dict get $found $index] fit the same device of the extraction"
+        }
+        dict set found $index $name
+        set position [lindex $positions $index]
+        set width [dict get $device params w]
+        if {abs([dict get $position width] - $width) > 1e-3} {
+            error "$command: $name is $width um wide in the netlist and [format %.4g [dict get $position width]] um in the extraction"
+        }
+        set x [dict get $position x]
+        set y [dict get $position y]
+        set row [expr {int(floor($y / $pitchy))}]
+        set column [expr {int(floor($x / $pitchx))}]
+        if {![dict exists $table sites "$row $column"]} {
+            error "$command: $name at [format %.3f $x], [format %.3f $y] um lies on no site"
+        }
+        if {[dict exists $taken "$row $column"]} {
+            error "$command: [dict get $taken "$row $column"] and $name both sit on row $row column $column"
+        }
+        dict set taken "$row $column" $name
+    }
+
     set result {}
-    foreach key [dict keys $byname] {
-        set places [dict get $byname $key]
-        switch -- $key {
-            dummy {
-                set kind dummy
-                set names [dict get $classes dummy]
-                set places [lsort -index 1 -integer [lsort -index 2 -integer $places]]
-            }
-            replica {
-                set kind replica
-                set names [dict get $classes replica]
-                set places [lsort -index 0 -integer $places]
-            }
-            default {
-                set kind cell
-                set names [dict get $classes quarters $key]
-                set places [lsort -index 0 -integer $places]
-            }
+    foreach site [lsort -dictionary [dict keys [dict get $table sites]]] {
+        lassign [dict get $table sites $site] kind cell quarter
+        if {![dict exists $taken $site]} {
+            error "$command: no device sits on row [lindex $site 0] column [lindex $site 1] ([sitename [list $kind $cell $quarter]])"
         }
-        set names [lsort -dictionary $names]
-        if {[llength $names] != [llength $places]} {
-            error "haa::assign: [llength $names] devices for [llength $places] sites of $key"
+        set name [dict get $taken $site]
+        lassign [dict get $grid $name] class number
+        if {$class ne $kind || ($kind eq "cell" && $number != $cell)} {
+            set what [expr {$class eq "cell" ? "a quarter of cell $number" : "a $class quarter"}]
+            error "$command: $name, $what, sits on row [lindex $site 0] column [lindex $site 1] ([sitename [list $kind $cell $quarter]])"
         }
-        foreach name $names place $places {
-            lassign $place quarter row column
-            lappend result [list $name $kind [expr {$kind eq "cell" ? $key : "-"}] $quarter $row $column]
-        }
+        lappend result [list $name $kind $cell $quarter {*}$site]
     }
     return $result
 }
@@ -465,6 +583,40 @@ proc haa::handcheck {command base step shifted offset quarters limit} {
         error "$command: the first quarter moved the current by [format %.4g $measured] A, [format %.3f $ratio] times gm/I times its offset"
     }
     return [list [expr {abs($gmi)}] $predicted $measured $ratio]
+}
+
+# The cell other than PROBED whose current moved the most from BEFORE to
+# AFTER (dicts of cell to current), and that change as a fraction of
+# PREDICTED, the change expected of the probed cell. Stops above LIMIT.
+proc haa::othercells {command before after probed predicted limit} {
+    if {$predicted == 0} {
+        error "$command: no change is expected of cell $probed"
+    }
+    set worst ""
+    set largest 0.0
+    foreach cell [lsort -integer [dict keys $before]] {
+        if {$cell == $probed} continue
+        if {![dict exists $after $cell]} {
+            error "$command: cell $cell has no current with the quarter offset"
+        }
+        foreach value [list [dict get $before $cell] [dict get $after $cell]] {
+            if {![string is double -strict $value] || [catch {expr {abs($value)}}]} {
+                error "$command: cell $cell has \"$value\", which is not a current"
+            }
+        }
+        set change [expr {abs(([dict get $after $cell] - [dict get $before $cell]) / $predicted)}]
+        if {$worst eq "" || $change > $largest} {
+            set worst $cell
+            set largest $change
+        }
+    }
+    if {$worst eq ""} {
+        error "$command: no cell besides cell $probed to compare"
+    }
+    if {$largest > $limit} {
+        error "$command: cell $worst moved by [format %.3g [expr {$largest * 100}]] % of the change expected of cell $probed, over [expr {$limit * 100}] %"
+    }
+    return [list $worst $largest]
 }
 
 # simulator output
