@@ -167,14 +167,14 @@ signoff/dac16.toml`` of this release.
      - 0.366 % (ss, 85 C)
    * - inl_steps
      - at most 0.02 LSB
-     - 0.250 mLSB
+     - 0.245 mLSB
      - ff, -40 C, 0 degrees
-     - 0.193 mLSB (ss, 85 C)
+     - 0.190 mLSB (ss, 85 C)
    * - inl_sum
      - at most 0.02 LSB
-     - 0.250 mLSB
+     - 0.246 mLSB
      - ff, -40 C, 0 degrees
-     - 0.193 mLSB (ss, 85 C)
+     - 0.190 mLSB (ss, 85 C)
    * - area
      - at most 20000 um2
      - 16248 um2

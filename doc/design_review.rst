@@ -35,7 +35,7 @@ Findings
        (``dac16_linear``).
      - tcltest placement-point-symmetric and placement-linear; sign-off run:
        drc and lvs of ``dac16`` and ``dac16_linear``, inl_steps and inl_sum
-       in four directions (at most 0.250 mLSB), and the linear_placement
+       in four directions (at most 0.245 mLSB), and the linear_placement
        fault, caught by inl_steps with 51.8 to 62.6 mLSB.
    * - 2
      - cascode_l_cut cannot fail rout_ac, because the long source alone keeps
