@@ -30,16 +30,16 @@ proc tagged {output words} {
 
 set kept [file join [tcltest::temporaryDirectory] kept_cells]
 file delete -force $kept
-set report {
+set kept_report {
     puts "src $haa::pins(kept_src)"
     puts "head $haa::pins(kept_head)"
     puts "sizes [dict get $haa::cellsizes kept]"
     haa::array -cell kept -n 4 -place quadquad -dummies 1 -name kept_array
 }
-set drawn [outdir_magic kept_draw $kept "
+set kept_drawn [outdir_magic kept_draw $kept "
     haa::cell -src {w 3 l 6} -casc {w 4 l 0.5 nf 2} -sw {w 2 l 0.15} -name kept
     haa::savepins kept
-    $report
+    $kept_report
 "]
 proc arrayviews {folder} {
     if {[catch {
@@ -49,24 +49,24 @@ proc arrayviews {folder} {
     }
     return $views
 }
-set drawnviews [arrayviews $kept]
+set kept_drawnviews [arrayviews $kept]
 foreach extension {spice placement mag} {
     file delete [file join $kept kept_array.$extension]
 }
-set used [outdir_magic kept_use $kept "
+set kept_used [outdir_magic kept_use $kept "
     puts \"names \[haa::usecell kept\]\"
-    $report
+    $kept_report
 "]
-set usedviews [arrayviews $kept]
+set kept_usedviews [arrayviews $kept]
 
 test build-usecell-pins {the boxes and sizes read back equal those drawn} -body {
-    regexp -line {^names (.*)$} $used -> names
-    list [lsort $names] [expr {[tagged $used {src head sizes}] eq [tagged $drawn {src head sizes}]}] \
-        [llength [tagged $drawn {src head sizes}]]
+    regexp -line {^names (.*)$} $kept_used -> names
+    list [lsort $names] [expr {[tagged $kept_used {src head sizes}] eq [tagged $kept_drawn {src head sizes}]}] \
+        [llength [tagged $kept_drawn {src head sizes}]]
 } -result {{kept kept_casc kept_head kept_src kept_sw} 1 3}
 
 test build-usecell-array {an array placed from the saved cell writes the same netlist and table} -body {
-    list [llength $usedviews] [expr {$usedviews eq $drawnviews}]
+    list [llength $kept_usedviews] [expr {$kept_usedviews eq $kept_drawnviews}]
 } -result {2 1}
 
 test build-usecell-no-pins {a cell without its pins file stops} -body {
@@ -157,14 +157,15 @@ proc written_views {copy root} {
     return $problems
 }
 
-# Copy the project without its build folder to COPY, run make -j 8 dac16
-# there RUNS times from an empty build folder, and return what went wrong.
-proc parallel_builds {copy runs} {
+# Copy the project at PROJECT without its build folder to COPY, run make -j 8
+# dac16 there RUNS times from an empty build folder, and return what went
+# wrong.
+proc parallel_builds {project copy runs} {
     file delete -force $copy
     file mkdir $copy
-    foreach entry [glob -directory $::root -tails *] {
+    foreach entry [glob -directory $project -tails *] {
         if {$entry ne "build"} {
-            file copy [file join $::root $entry] $copy
+            file copy [file join $project $entry] $copy
         }
     }
 
@@ -185,7 +186,7 @@ proc parallel_builds {copy runs} {
                 lappend problems "run $run: make failed ($message), see $log"
                 continue
             }
-            foreach problem [written_views $copy $::root] {
+            foreach problem [written_views $copy $project] {
                 lappend problems "run $run: $problem"
             }
         }
@@ -220,37 +221,31 @@ test build-views-compared {a view missing, differing, uncommitted or unwritten i
 } -result {{lost.spice not written} {table.placement not written} {changed.spice differs from cells/changed.spice} {extra.spice written, not committed}}
 
 test build-views-lef-differs {a LEF that differs from lef/ is named} -body {
-    lassign [views_case] copy root
+    lassign [views_case] copy reference
     write_text [file join $copy build lef block.lef] "macro moved"
-    lsearch -all -inline [written_views $copy $root] *lef*
+    lsearch -all -inline [written_views $copy $reference] *lef*
 } -result {{block.lef differs from lef/block.lef}}
 
 test build-views-lef-missing {a LEF that is not written is named} -body {
-    lassign [views_case] copy root
+    lassign [views_case] copy reference
     file delete [file join $copy build lef block.lef]
-    lsearch -all -inline [written_views $copy $root] *lef*
+    lsearch -all -inline [written_views $copy $reference] *lef*
 } -result {{block.lef not written}}
 
 test build-views-no-cells {a Makefile without its cell list is named} -body {
-    lassign [views_case] copy root
+    lassign [views_case] copy reference
     write_text [file join $copy Makefile] "dac16:\n"
-    written_views $copy $root
+    written_views $copy $reference
 } -match glob -result {{the Makefile of * has no CELLS line}}
 
 test build-parallel {make -j 8 dac16 twice from an empty build folder writes the committed views} -body {
-    parallel_builds [file join [tcltest::temporaryDirectory] project] 2
+    parallel_builds $::root [file join [tcltest::temporaryDirectory] project] 2
 } -result {}
 
 test build-parallel-make-fails {a build that stops is named for each run} -body {
-    set copy [file join [tcltest::temporaryDirectory] project_broken]
-    set saved $::root
-    set ::root [file join [tcltest::temporaryDirectory] broken_root]
-    file delete -force $::root
-    file mkdir $::root
-    write_text [file join $::root Makefile] "dac16:\n\tfalse\n"
-    try {
-        parallel_builds $copy 2
-    } finally {
-        set ::root $saved
-    }
+    set broken [file join [tcltest::temporaryDirectory] broken_project]
+    file delete -force $broken
+    file mkdir $broken
+    write_text [file join $broken Makefile] "dac16:\n\tfalse\n"
+    parallel_builds $broken [file join [tcltest::temporaryDirectory] broken_copy] 2
 } -match glob -result {{run 1: make failed (*), see *make_1.log} {run 2: make failed (*), see *make_2.log}}
