@@ -41,7 +41,7 @@ signoff/pending, which CI prints.
 Among the unit tests, tests/build.test copies the project without build/
 into build/tests and runs `make -j 8 dac16` there twice from an empty build
 folder. Each run must write every netlist and placement table of cells/ and
-the LEF of lef/ exactly as committed (about 30 s on 8 cores).
+the LEF of lef/ exactly as committed (about 25 s on 8 cores).
 
 Other targets: `make sim CORNER=ss` runs the benches of signoff/dac16.toml
 at one corner on the extracted netlists,
