@@ -399,7 +399,7 @@ gave 59.5 to 61.7 nA at codes 0 and 16.
 Budget
 ~~~~~~
 
-The budget below is worked by hand at tt, 27 C from the operating point that
+The budget below is a hand calculation at tt, 27 C from the operating point that
 the noise hand checks print on the schematic. The four replica quarters carry
 10 uA with gm = 48.8 uS, and gm + gmbs of four quarters is 61.0 uS (a
 sixteenth of the 976 uS of the 64 cell quarters), so their channel noise

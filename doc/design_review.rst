@@ -309,7 +309,7 @@ signoff/tia.toml`` of 2026-12-23.
        two heads are noisy). 5.5 kOhm reads 5495, 5499 and 5489 Ohm at -40,
        27 and 85 C at tt, and its noise from 1 kHz to 1 MHz is 1.50 uV
        against 9.54 uV of an ideal 5.5 kOhm (an operating point and a
-       noise analysis in ngspice at tt, run by hand on 2026-12-23). The model's coefficient is -1.47e-3 - 5e-7 rs, -2.47e-3 /K at the typical
+       noise analysis in ngspice at tt of 2026-12-23, outside the benches). The model's coefficient is -1.47e-3 - 5e-7 rs, -2.47e-3 /K at the typical
        sheet resistance of 2000 Ohm, so the resistor is about 18 % high at
        -40 C and 13 % low at 85 C against 27 C, not the 10 % that T1
        assumed.

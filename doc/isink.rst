@@ -125,7 +125,7 @@ noise of its own resistor. That noise is kT/C at the output gates, about
 kit models the body of res_xhigh_po as a voltage-dependent resistor, which
 ngspice treats as noiseless and without the model's temperature coefficient
 (only the two heads are noisy). Any noise figure of this cell must add this
-term by hand.
+term from a hand calculation.
 
 Layout
 ------
@@ -239,10 +239,10 @@ The reference mirror's margin follows that of the output mirror within
 1 mV at every point. The simulation holds XRb at its 27 C value at every
 temperature, as the previous section explains. With the model's
 temperature coefficient (-2.62e-3 /K at ss), XRb is 19 % higher at -40 C,
-which by hand moves about 60 mV from the cascode to the mirror and leaves
-the cascode 0.233 V. At ff, 85 C it is 12 % lower, and by hand the mirror
-keeps about 0.06 V. The sink bench of the sign-off run's folders, run by
-hand on 2026-12-23 with the length of XRb scaled by the same factors, gives
+which by a hand calculation moves about 60 mV from the cascode to the
+mirror and leaves the cascode 0.233 V. At ff, 85 C it is 12 % lower, and the
+same calculation leaves the mirror about 0.06 V. The sink bench of the
+sign-off run's folders, run again on 2026-12-23 with the length of XRb scaled by the same factors, gives
 79.998 uA and 38.3 MOhm at ss, -40 C and 79.994 uA and 9.92 MOhm at ff,
 85 C, inside both rows.
 

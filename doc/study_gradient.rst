@@ -162,7 +162,7 @@ the plane's slope of 0.1212 mV/um gives -2.09, -0.70, 0.70 and 2.09 mV. At
 code 8 the first two rows of blocks are on, and their offsets add to
 4 x (-2.09) + 4 x (-0.70) = -11.17 mV. With gm/I of 5.04 /V (ss, 27 C) that
 is 0.0563 LSB, against 0.0555 LSB from the bench. Along 0 degrees the first
-row of blocks reaches -5.71 mV at code 2, or 0.0288 LSB by hand and
+row of blocks reaches -5.71 mV at code 2, or 0.0288 LSB from a hand calculation and
 0.0282 LSB from the bench.
 
 The fault linear_placement draws ``dac16`` itself with ``-place linear``.
@@ -219,7 +219,7 @@ Tests
 tests/inl.test runs the arithmetic on small netlists and tables in
 tests/cases/ (inl_small.spice, inl_small.placement and their variants). It
 holds the class counts, the plane and bowl values against hand figures, the
-span at 10.09, 10.11 and 9.89 mV, the endpoint INL of hand-made lists with
+span at 10.09, 10.11 and 9.89 mV, the endpoint INL of short worked lists with
 the worst code first and last, the hand-check ratio at 1.19, 1.21 and 0.79
 and with the sign turned, the change of the other cells at 0.99 and 1.01 %,
 and the worst pick in both orders. A delvto on the instance line, a finger

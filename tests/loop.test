@@ -13,7 +13,7 @@ proc uses {selections cells} {
 
 # selectors
 
-test loop-normal {normal order by hand} -body {
+test loop-normal {normal order against a worked sequence} -body {
     haa::selections loop normal {3 1 0} 16
 } -result {{0 1 2} 0 {}}
 
@@ -154,7 +154,7 @@ test loop-eq1-textbook {(nl - 1) squared reads 0.53 dB lower} -body {
     format %.3f [expr {[haa::eq1 0.693 17 2 9] - [haa::eq1 0.693 17 2 9 1]}]
 } -result [format %.3f [expr {20 * log10(17 / 16.0)}]]
 
-test loop-eq7 {equation 7 by hand: 0.4 % at a mean code of 8} -body {
+test loop-eq7 {equation 7 against a worked figure: 0.4 % at a mean code of 8} -body {
     format %.2f [haa::eq7 loop 0.004 17 0.69 8]
 } -result [format %.2f [expr {10 * log10((0.69 ** 2 / 8) / ((0.004 / (2 * sqrt(17))) ** 2 * 8))}]]
 
