@@ -12,13 +12,8 @@ proc fail {message} {
 }
 
 # the loop of the reference paper's study
-set target 58.0
-set levels 17
-set order 2
-set limit 0.75
-set count 32768
-set bin 127
-set fraction 16
+set loop [haa::looppoint]
+dict with loop {}
 set seed 1
 
 if {[catch {haa::benchsetup snr "tclsh benches/snr.tcl CELL" $argv} setup]} {

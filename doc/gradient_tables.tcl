@@ -32,19 +32,6 @@ proc points {folder} {
     return $result
 }
 
-proc table {title header rows} {
-    puts ".. list-table:: $title"
-    puts "   :header-rows: 1"
-    puts ""
-    foreach row [linsert $rows 0 $header] {
-        set first 1
-        foreach cell $row {
-            puts [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-    puts ""
-}
 
 proc value {values name {scale 1} {format %.2g}} {
     if {![dict exists $values $name]} {
@@ -73,7 +60,7 @@ foreach {bench cell} {inl dac16 inl_linear dac16_linear} {
             [value $values bowl_steps_lsb 1e3 %.2f] [value $values bowl_sum_lsb 1e3 %.2f]
         lappend rows $row
     }
-    table "Endpoint INL of ``$cell`` in mLSB ($name)" \
+    haa::listtable "Endpoint INL of ``$cell`` in mLSB ($name)" \
         {Point "0 deg" "45 deg" "90 deg" "135 deg" "Sum, worst" "No gradient" "Bowl" "Bowl, sum"} $rows
 }
 
@@ -85,5 +72,5 @@ foreach point [points [file join $run spec inl]] {
         [value $values gm_over_i 1 %.3f] [value $values gm_over_i_op 1 %.3f] \
         [value $values hand_ratio 1 %.3f] [value $values other_cells_ratio 100 %.4f]]
 }
-table "Hand check of ``dac16`` ($name)" \
+haa::listtable "Hand check of ``dac16`` ($name)" \
     {Point "Span at 0 deg (mV)" "gm/I, 1 mV step (1/V)" "gm/Id, op point (1/V)" "Quarter ratio" "Other cells, worst (%)"} $rows

@@ -15,13 +15,8 @@ proc seconds {start} {
 }
 
 # the loop of the snr bench
-set target 58.0
-set levels 17
-set order 2
-set limit 0.75
-set count 32768
-set bin 127
-set fraction 16
+set loop [haa::looppoint]
+dict with loop {}
 
 set draws 200
 set seed 1
@@ -132,25 +127,11 @@ foreach corner $corners {
 puts stderr [format "snr_draws: cell spectra %.1f s, %.1f ms a draw of three selectors, direct FFT %.2f s a record, whole study %.1f s" \
     $spectratime [expr {1000.0 * $drawtime / ([llength $corners] * $draws)}] [expr {$directtime / ([llength $corners] * [llength $kinds])}] [seconds $started]]
 
-proc listtable {title header rows} {
-    puts ".. list-table:: $title"
-    puts "   :header-rows: 1"
-    puts ""
-    foreach row [linsert $rows 0 $header] {
-        set first 1
-        foreach cell $row {
-            puts [expr {$first ? "   * - $cell" : "     - $cell"}]
-            set first 0
-        }
-    }
-}
-
 puts ".. Written by doc/snr_draws.tcl from the currents of $name and the Monte Carlo report of $mcrun; not edited by hand."
 puts ""
 puts "The cells are drawn with a unit sigma of [format %.3f $sigmapct] %, the pooled sigma of $point in $mcrun ($samples samples), and seed $seed."
 puts ""
-listtable "SNR loss in dB of $draws drawn sets of $cells cells against the extracted currents ($name)" \
+haa::listtable "SNR loss in dB of $draws drawn sets of $cells cells against the extracted currents ($name)" \
     {Corner Selector "Extracted (dB)" "Mean loss" "Standard error" "5 % point" "95 % point" "Worst"} $rows
-puts ""
-listtable "Loss in dB of the normal order, the draws against equation 7 at a mean code of [format %.2f $mean] ($name)" \
+haa::listtable "Loss in dB of the normal order, the draws against equation 7 at a mean code of [format %.2f $mean] ($name)" \
     {Corner "Drawn sigma (%)" "Draws, mean" "Eq. 7 as printed" "Full scale of 16 cells" "Gain error removed too"} $theory

@@ -113,3 +113,4 @@ The cells are drawn with a unit sigma of 0.354 %, the pooled sigma of tt, 27 C i
      - 11.59
      - 6.59
      - 4.44
+

@@ -54,3 +54,8 @@ proc haa::combined {first second} {
 proc haa::addedloss {snr added} {
     return [expr {$snr - [combined $snr $added]}]
 }
+
+# design point of the loop that the snr bench and the SNR study run
+proc haa::looppoint {} {
+    return {target 58.0 levels 17 order 2 limit 0.75 count 32768 bin 127 fraction 16}
+}

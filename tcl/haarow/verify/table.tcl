@@ -205,3 +205,18 @@ proc haa::sitename {site} {
         default { return $kind }
     }
 }
+
+# An RST list-table of ROWS under HEADER on stdout, and a blank line after it.
+proc haa::listtable {title header rows} {
+    puts ".. list-table:: $title"
+    puts "   :header-rows: 1"
+    puts ""
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            puts [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    puts ""
+}
