@@ -145,7 +145,7 @@ Results
 
 Rows of the specification on the extracted netlist with parasitics "rc", at
 tt, ss and ff and at -40, 27 and 85 C, from ``signoff run
-signoff/dac16.toml`` of this release.
+signoff/dac16.toml`` in .ci/run of 2026-12-24 at commit 2a77bd2.
 
 .. list-table::
    :header-rows: 1
@@ -568,8 +568,7 @@ check takes about 1 s. The fault ring_deleted, which draws the block without
 its ntap ring, fails it with "ntap ring around -10.125 0 124.405 84.52 is
 missing".
 
-On this machine (8 cores) ``make dac16`` takes 21 s from a clean tree, and
-.ci/run on a clean clone of this release took 1490 s. Of the sign-off run,
-the spec check took 851 s, most of it the 360 runs of the mc bench, and the
-faults 552 s, most of it the inl bench at nine points under
-linear_placement.
+On this machine (8 cores) ``make dac16`` takes 27 s from a clean tree (on
+2026-12-24). .ci/run on a clean clone of commit 2a77bd2 took 2277 s, and in
+its sign-off run of ``dac16`` the spec check took 1123 s and the five faults
+844 s.
