@@ -68,18 +68,81 @@ test inl-classify-count {a cell with three quarters stops} -body {
 
 # device positions: inl_sites.spice on the grid of inl_small.placement
 
+# inl_sites.devices as Magic's resistance extraction, and the cases made from
+# it by moving, dropping, widening or garbling one device or by leaving out
+# the scale line
+set sitecases {
+    inl_sites {}
+    inl_sites_nosite {{move X3 264 4236}}
+    inl_sites_twice {{move X3 264 1236}}
+    inl_sites_cell {{move X1 4264 1236} {move X5 6264 2236}}
+    inl_sites_kind {{move X10 264 236} {move X14 2264 236}}
+    inl_sites_wide {{width X5 800}}
+    inl_sites_lost {{drop X6}}
+    inl_sites_garbled {{garble X3}}
+    inl_sites_noscale {noscale}
+}
+
+# Write the extraction case NAME to the scratch folder and return its path.
+proc extraction {name} {
+    global cases sitecases
+    set changes [dict get $sitecases $name]
+    set devices {}
+    set in [open [file join $cases inl_sites.devices]]
+    set table [read $in]
+    close $in
+    foreach line [split $table \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        lassign $line device x y length body gate first width second
+        dict set devices $device [dict create x $x y $y length $length body $body gate $gate \
+            first $first width $width second $second]
+    }
+    set scale 1
+    foreach change $changes {
+        lassign $change what device a b
+        if {$what ne "noscale" && ![dict exists $devices $device]} {
+            error "inl_sites.devices has no device $device"
+        }
+        switch -- $what {
+            move { dict set devices $device x $a; dict set devices $device y $b }
+            width { dict set devices $device width $a }
+            drop { dict unset devices $device }
+            garble { dict set devices $device y "[dict get $devices $device y].5" }
+            noscale { set scale 0 }
+        }
+    }
+
+    set text "# $name, written by tests/inl.test from inl_sites.devices\n"
+    if {$scale} {
+        append text "scale 1000 1 500000\n"
+    }
+    append text "killnode \"w_30_10#\"\nrnode \"w_30_10.t1\" 0 52.22 6264 2236 0\n"
+    dict for {device d} $devices {
+        dict with d {
+            append text "device msubckt sky130_fd_pr__pfet_01v8 $x $y [expr {int($x) + 1}] [expr {int($y) + 1}]  "
+            append text "\"$body\" \"$gate\" $length 0 \"$first\" $width 0 \"$second\" $width 0\n"
+        }
+    }
+    append text "resist \"w_30_10.t1\" \"w_30_10.t2\" 1.5\n"
+    set folder [file join [tcltest::temporaryDirectory] extractions]
+    file mkdir $folder
+    set path [file join $folder $name.res.ext]
+    write_text $path $text
+    return $path
+}
+
 proc sited {positions {classes ""}} {
     global cases smalltable
     set subckt [haa::readsubckt inl [file join $cases inl_sites.spice] tiny]
     if {$classes eq ""} {
         set classes [classified inl_sites]
     }
-    set positions [haa::readpositions inl [file join $cases $positions.res.ext]]
+    set positions [haa::readpositions inl [extraction $positions]]
     return [haa::assign inl $classes [dict get $subckt devices] $positions $smalltable]
 }
 
 test inl-positions {gate corners, widths and node names in um and netlist spelling} -body {
-    set positions [haa::readpositions inl [file join $cases inl_sites.res.ext]]
+    set positions [haa::readpositions inl [extraction inl_sites]]
     set first [lindex $positions 0]
     list [llength $positions] [dict get $first terminals] [dict get $first gate] [dict get $first body] \
         [rounded [list [dict get $first x] [dict get $first y] [dict get $first width]] 3]
@@ -90,11 +153,11 @@ test inl-positions-missing {a missing extraction stops} -body {
 } -returnCodes error -match glob -result {inl: no resistance extraction *no_such.res.ext"}
 
 test inl-positions-garbled {a coordinate that is no whole number stops} -body {
-    haa::readpositions inl [file join $cases inl_sites_garbled.res.ext]
+    haa::readpositions inl [extraction inl_sites_garbled]
 } -returnCodes error -match glob -result {*inl_sites_garbled.res.ext line 6: "device msubckt * 264 2236.5 *" is not a device with a position, a gate and two terminals}
 
 test inl-positions-no-scale {a device before the scale line stops} -body {
-    haa::readpositions inl [file join $cases inl_sites_noscale.res.ext]
+    haa::readpositions inl [extraction inl_sites_noscale]
 } -returnCodes error -match glob -result {*inl_sites_noscale.res.ext line 4: a device before the scale line}
 
 test inl-position-file {the extraction is found in a folder above the run} -setup {
@@ -157,7 +220,7 @@ test inl-assign-bare {a device without rc pieces fits every position and stops} 
     set devices [dict get [haa::readsubckt inl [file join $cases inl_sites.spice] tiny] devices]
     set index [lsearch -index 1 $devices X3]
     lset devices $index [dict replace [lindex $devices $index] nodes {x1_a iref vdd vdd}]
-    set positions [haa::readpositions inl [file join $cases inl_sites.res.ext]]
+    set positions [haa::readpositions inl [extraction inl_sites]]
     haa::assign inl [classified inl_sites] $devices $positions $smalltable
 } -returnCodes error -result {inl: X3 fits 17 devices of the extraction, not one}
 
