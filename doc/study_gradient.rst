@@ -227,9 +227,11 @@ with an unknown drain net, a cell with three quarters, a garbled netlist line
 and an empty or garbled current list each stop.
 
 The positions are tested on inl_sites.spice, the small array with an "rc"
-piece on every grid terminal and its names out of site order, and
-inl_sites.res.ext, which puts each device on its site and swaps source and
-drain on every other line. The devices take the sites of the extraction and
+piece on every grid terminal and its names out of site order, and a
+resistance extraction in Magic's format that the test writes from the device
+table inl_sites.devices. That table puts each device on its site and swaps
+source and drain on every other line, and each failing case moves, drops,
+widens or garbles one device of it or leaves out the scale line. The devices take the sites of the extraction and
 not those of their names. A device above the grid, two devices on one site, a
 site without a device, a quarter on a site of another cell, a replica quarter
 on a dummy site, a width that differs, a device that the extraction lacks, a
