@@ -322,6 +322,12 @@ signoff/tia.toml`` of 2026-12-23.
        must add the same terms when they are built.
      - doc/ota.rst and doc/isink.rst. Not built yet: rail_margin,
        settle_out and noise, held by their ``tia:spec`` rows.
+   * - T7
+     - At 1.62 V (ss, -40 C and ff, 85 C), ``ota`` gains under 60 dB with
+       its output at 1.45 V.
+     - medium
+     - None, as the specification judges the row at 1.8 V.
+     - Unmet, in the corner crossing study.
 
 Found while building
 --------------------

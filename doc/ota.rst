@@ -1,5 +1,5 @@
 ota: amplifier of the current-to-voltage stage
-=============================================
+==============================================
 
 ``ota`` is a two-stage Miller amplifier of nfet_01v8 and pfet_01v8. The
 first stage is an NMOS input pair on a mirrored tail with a PMOS mirror load,
@@ -367,11 +367,13 @@ inverting connection and reads each edge's 10 % to 90 % time.
      - 29.85
 
 The least gain is 64.7 dB (ff, 85 C, at 0.35 V, where the output sinks the
-most current from Rf), against 60 dB. The least slew rate is 22.9 V/us (ss,
-85 C), against 20 V/us. The falling edge is the slower at every point,
-because the mirror load must then source the tail current into ``y``, and
-its gate node ``x`` carries the gates of both loads. The offset without
-mismatch (figure offset_mv of the same run) is -0.42 to -0.72 mV.
+most current from Rf), against 60 dB. The row is judged at 1.8 V. At a
+supply of 1.62 V, at ss, -40 C and at ff, 85 C, the gain with the output at
+1.45 V falls below 60 dB, and this case is unmet. The least slew rate is
+22.9 V/us (ss, 85 C), against 20 V/us. The falling edge is the slower at
+every point, because the mirror load must then source the tail current into
+``y``, and its gate node ``x`` carries the gates of both loads. The offset
+without mismatch (figure offset_mv of the same run) is -0.42 to -0.72 mV.
 
 ngspice reads the kit's res_xhigh_po without its temperature coefficient
 (its body is a voltage-dependent resistor, and 5.5 kOhm reads 5495, 5499

@@ -3,8 +3,9 @@ Corner crossing study
 
 The specification judges every row at tt, ss and ff, each with its matching
 passive corner (ss with high resistance and capacitance, ff with low), at
-1.8 V and at -40, 27 and 85 C. This study runs each block's benches once at
-corners that the specification leaves out: slow devices cold and fast devices
+1.8 V and at -40, 27 and 85 C. This study runs the benches of ``dac16``, of
+``ucell`` with ``ubias`` and of the passive primitives once at corners that
+the specification leaves out: slow devices cold and fast devices
 hot, both at a supply of 1.62 V, and slow and fast devices with the passive
 corner turned the other way. The corners are defined in
 signoff/crossings.toml, which includes the sign-off configuration and adds
@@ -41,6 +42,10 @@ these corners by CI.
      - 1.8 V
      - -40, 27 and 85 C
      - high
+
+``ota`` and ``isink`` are not in the tables of this study. At a supply of
+1.62 V, at ss, -40 C and at ff, 85 C, the gain of ``ota`` with its output at
+1.45 V falls below the 60 dB of row ota_gain, and this case is unmet.
 
 Current cells and array
 -----------------------
